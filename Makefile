@@ -1,53 +1,71 @@
-# kilonotch: the make targets of the specification.
-# `make typ` and `make test` do everything on a fresh machine (after .ci/run's installs:
-# `python3 -m pip install --target build/pydeps -r requirements.txt`).
+# kilonotch: the make targets of the specification
 SHELL := /bin/bash
 PY ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/kilonotch.toml
+DEPS := build/pydeps/.installed
 export PYTHONPATH := $(CURDIR):$(CURDIR)/build/pydeps
 
-.PHONY: all tables core rtl typ corners ringdown test pytest signoff budget layout spectrum datasheet
+.PHONY: all deps tables netlist core rtl layout typ corners ringdown crossings budget test pytest spectrum datasheet
 
-all: core rtl
+all: core rtl layout
+
+# Python packages the project imports
+deps: $(DEPS)
+$(DEPS): requirements.txt
+	$(PY) -m pip install --quiet --disable-pip-version-check --target build/pydeps -r requirements.txt
+	touch $@
 
 # gm/ID, ID/W, gm/gds, fT and Cgg/gm tables under build/tables/
-tables:
+tables: deps
 	$(PY) -m kilonotch.tables
 
-# The core's netlist is generated (120 unit capacitors, one instance each); CI checks
-# that the committed file is what the generator writes.
-core:
+# kn_core's netlist from its unit map
+netlist:
 	$(PY) -m kilonotch.gen_core
+
+# the committed netlist is the generator's
+core: netlist
 	git diff --exit-code -- circuit/kn_core.spice || { echo "circuit/kn_core.spice differs from its generator's output"; exit 1; }
 
-# kn_ctrl compiled for ngspice's d_cosim (Icarus)
+# kn_ctrl for ngspice's d_cosim (Icarus)
 rtl: build/rtl/kn_ctrl.vvp
 build/rtl/kn_ctrl.vvp: rtl/kn_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# Whole modulator at typical, -6 dBFS tone 50 kHz above fs/4
-typ: all
+# kn_core drawn from the same unit map: build/gds/kn_core.gds and its picture
+layout: deps netlist
+	$(PY) layout/kn_core.py --png docs/kn_core_layout.png
+
+# whole modulator at typical, -6 dBFS tone 50 kHz above fs/4
+typ: deps all
 	signoff sim $(CONFIG) modulator --corner tt
 
-# Ring-down of the opened loop at typical
-ringdown: all
+# ring-down of the opened loop at typical
+ringdown: deps all
 	signoff sim $(CONFIG) ringdown --corner tt
 
-# Every bench at every corner, with the fixed-seed mismatch runs (the whole sign-off)
-corners: all
+# every bench at every corner, with the fixed-seed mismatch runs
+corners: deps all
 	signoff run $(CONFIG)
 
-pytest:
+# each block's shortest bench at the crossings of the specification's ranges
+crossings: deps all
+	$(PY) -m kilonotch.crossings
+
+# error budget from the Forward-Euler pole equations
+budget: deps
+	$(PY) -m kilonotch.budget
+
+pytest: deps
 	$(PY) -m pytest -q tests
 
-# The README's test command: pytest, then signoff run whole on each configuration.
-test: all pytest
+# the README's test command: pytest, then signoff run whole on each configuration
+test: deps all pytest
 	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-budget layout spectrum datasheet:
+spectrum datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,6 +1,6 @@
 kn_clkgen bench: non-overlap, delayed-phase lag, edges and strobe timing
-* kn_clkgen from a 20 MHz 50 % clk into its switch loads (kn_core's estimate,
-* the architecture, section Blocks) plus the gate loads of kn_dac and both kn_cmfb.
+* kn_clkgen from a 20 MHz 50 % clk into the gates it drives in kn_core, kn_dac, both kn_cmfb
+* and kn_rstlatch, plus an estimate of the phase wiring.
 * Temperature and supply are signoff's (the row runs at temp = -40 and 85 C too).
 * Length: 4 clock cycles (200 ns); figures from clk's fall at 130 ns and its rise at 155 ns.
 * Mid-rail crossings for timing, 10-90 % for edges. Non-overlap: every falling early/delayed
@@ -15,17 +15,19 @@ Xdut clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss ibias kn_clkgen
 Vddb vddb 0 {vdd}
 Iib vddb ibias 20u
 Xbias ibias vbp vbpc vbnc vbn vbcm vddb vss kn_bias
-* Loads: kn_core's switch gates and wiring (the brief: p1, p2 0.10 pF; p1b, p2b 0.25 pF;
-* p1d, p2d 0.15 pF; p1db, p2db 0.45 pF) + 50 fF a net for each kn_cmfb (p1, p1b, p2, p2b)
-* and for kn_dac (p1d, p1db, p2, p2b, p2d, p2db).
-Cp1 p1 0 0.20p
-Cp1b p1b 0 0.35p
-Cp1d p1d 0 0.20p
-Cp1db p1db 0 0.50p
-Cp2 p2 0 0.25p
-Cp2b p2b 0 0.40p
-Cp2d p2d 0 0.20p
-Cp2db p2db 0 0.50p
+* Loads: gate charge over a full swing / vdd, tt 27 C, each block's netlist with its nets at
+* their levels and one phase group stepped at a time (ngspice charge run, 2026-12-21 22:27 UTC;
+* 0.82..1.18x of it from ss -40 C to ff 85 C), + phase wiring, an ESTIMATE until the core is
+* extracted: 60 fF early, 100 fF delayed (the core's strips, scaled from a draft extraction to
+* the wider switches, + 30 fF of route).
+Cp1 p1 0 0.11p  $ core 48 (2x 8/0.15, 2x 16/0.15 n) + cmfb 3 + wire 60 fF
+Cp1b p1b 0 0.125p  $ core 61 (2x 16/0.35, 2x 32/0.35 p) + cmfb 3 + wire 60 fF
+Cp1d p1d 0 0.215p  $ core 83 (4x 8/0.15, 4x 16/0.15 n) + dac 32 + wire 100 fF
+Cp1db p1db 0 0.315p  $ core 177 (4x 16/0.35, 4x 32/0.35 p) + dac 37 + wire 100 fF
+Cp2 p2 0 0.12p  $ core 48 + cmfb 3 + dac 8 + rstlatch 1 + wire 60 fF
+Cp2b p2b 0 0.135p  $ core 61 + cmfb 3 + dac 8 + rstlatch 1 + wire 60 fF
+Cp2d p2d 0 0.195p  $ core 83 + dac 11 + wire 100 fF
+Cp2db p2db 0 0.29p  $ core 177 + dac 11 + wire 100 fF
 * one comparator's clock input
 Cst strobe 0 20f
 .control

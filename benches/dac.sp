@@ -35,9 +35,8 @@ Vq qin 0 pwl(0 0 80.3n 0 80.4n 1 130.3n 1 130.4n 0 430.3n 0 430.4n 1 600n 1)
 Vk kin 0 pwl(0 0 180.3n 0 180.4n 1 230.3n 1 230.4n 0 308.5n 0 308.6n 1 358.5n 1 358.6n 0 600n 0)
 Ble loop_en 0 V = v(lein)*{vdd}
 Bq q 0 V = v(qin)*{vdd}
-Bqb qb 0 V = (1 - v(qin))*{vdd}
 Bk kick 0 V = v(kin)*{vdd}
-Xdut q qb loop_en kick p1d p1db p2 p2b p2d p2db vrefp vrefn vcm dacp dacn vdd vss kn_dac
+Xdut q loop_en kick p1d p1db p2 p2b p2d p2db vrefp vrefn vcm dacp dacn vdd vss kn_dac
 Cdp dacp 0 130f
 Cdn dacn 0 130f
 .control

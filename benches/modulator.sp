@@ -9,17 +9,16 @@ kilonotch modulator: the whole circuit converting a -6 dBFS tone 50 kHz above fs
 * 20 uA bench current included (it is drawn from the same supply).
 .include ../circuit/kn_modulator.spice
 .include ctrl_cosim.inc
+.include sources.inc
 .param T=50n fin=5.05e6 amp=0.125
 Vdd vdd 0 {vdd}
 Iib vdd ibias 20u
-Vcm vcm 0 0.9
-Vrefp vrefp 0 1.15
-Vrefn vrefn 0 0.65
-Vcmi vcmi 0 0.6
+* references through their buffers, decoupled at the pins
+Xref vrefp vrefn vcm vcmi kn_refs
 * -6 dBFS: 0.25 V differential amplitude against a full scale of vrefp - vrefn = 0.5 V
-Vinp vinp 0 SIN(0.9 {amp} {fin})
-Vinn vinn 0 SIN(0.9 {-amp} {fin})
-Vclk clk 0 PULSE(0 {vdd} 0 0.1n 0.1n {T/2-0.1n} {T})
+Xin vinp vinn kn_indrv amp={amp} fin={fin}
+* 20 MHz, 50 % duty, through a clock buffer
+Xck clk kn_clkdrv per={T}
 * rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision
 * after start) and is released at 10 ns, clk high
 Vrstn rst_n 0 PWL(0 {vdd} 2n {vdd} 2.05n 0 10n 0 10.05n {vdd})

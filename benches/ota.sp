@@ -41,11 +41,12 @@ Bp2 p2 0 v = v(vdd)*(1-v(sel))
 Bp2b p2b 0 v = v(vdd)*v(sel)
 Bp2d p2d 0 v = v(vdd)*(1-v(sel))
 Bp2db p2db 0 v = v(vdd)*v(sel)
-Vrst rst_int 0 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
 * the reset latch holds while p2 is low: start it at reset off
 .nodeset v(xcore.lm)=0
 Xbias ibias vbp vbpc vbnc vbn vbcm vdd 0 kn_bias
-Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst_int
+Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 kn_core
 * A1 and A2, inputs through the Tian probes (inp = sum_n, inn = sum_p)
 XA1 a1ip a1in out1p out1n cmc1 vbp vbpc vbnc vbn vdd 0 kn_ota

@@ -7,19 +7,17 @@ kilonotch ring-down: loop opened, one kick, the resonator's pole fitted
 * and the kick's charge against Cb0 x (vrefp - vrefn) as kick_ratio (finding 4).
 .include ../circuit/kn_modulator.spice
 .include ctrl_cosim.inc
+.include sources.inc
 .param T=50n
 Vdd vdd 0 {vdd}
 * bench current into kn_bias, drawn from the same supply so that power counts it
 Iib vdd ibias 20u
-Vcm vcm 0 0.9
-Vrefp vrefp 0 1.15
-Vrefn vrefn 0 0.65
-Vcmi vcmi 0 0.6
+* references through their buffers, decoupled at the pins
+Xref vrefp vrefn vcm vcmi kn_refs
 * inputs at vcm: the ring is the loop's own
-Vinp vinp 0 0.9
-Vinn vinn 0 0.9
-* 20 MHz, 50 % duty; cycle n starts at its rising edge n*T (p1 = clk high)
-Vclk clk 0 PULSE(0 {vdd} 0 0.1n 0.1n {T/2-0.1n} {T})
+Xin vinp vinn kn_indrv
+* 20 MHz, 50 % duty, through a clock buffer; clk rises 0.7..0.9 ns after n*T (p1 = clk high)
+Xck clk kn_clkdrv per={T}
 * reset released 10 ns into cycle 0; ring-down mode
 * rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision
 * after start) and is released at 10 ns, clk high

@@ -9,11 +9,13 @@ kilonotch settle: A2 settling in its integrating phase, 0.5 V differential outpu
 * of the step (0.5 mV) from its value at the end of p1 (0.2 ns before p1 falls).
 * Length: 4.6 cycles.
 .include ../circuit/kn_core.spice
+.include ../circuit/kn_rstlatch.spice
+.include sources.inc
 .param T=50n
 Vdd vdd 0 {vdd}
 Iib vdd ibias 20u
-Vcm vcm 0 0.9
-Vcmi vcmi 0 0.6
+* references as in the whole-modulator decks (vrefp, vrefn unused)
+Xref vrefp vrefn vcm vcmi kn_refs
 Vinp vinp 0 0.9
 Vinn vinn 0 0.9
 Rdp vcm dacp 1k
@@ -26,8 +28,9 @@ Vs1n sum1n 0 0.6
 Vo1p out1p 0 PWL(0 0.9 {3*T+5n} 0.9 {3*T+6n} 0.775)
 Vo1n out1n 0 PWL(0 0.9 {3*T+5n} 0.9 {3*T+6n} 1.025)
 Xclk clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 ibias kn_clkgen
+Xrst rst_int p2 p2b rst rstb vdd 0 kn_rstlatch
 Xbias ibias vbp vbpc vbnc vbn vbcm vdd 0 kn_bias
-Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst_int
+Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 kn_core
 XA2 sum2n sum2p out2p out2n cmc2 vbp vbpc vbnc vbn vdd 0 kn_ota
 XCM2 out2p out2n vcm vbcm cmc2 p1 p1b p2 p2b vdd 0 kn_cmfb

@@ -26,7 +26,8 @@ Vo1p out1p 0 {L+fo1*dv}
 Vo1n out1n 0 {L}
 Vo2p out2p 0 {L+fo2*dv}
 Vo2n out2n 0 {L}
-Vrst rst_int 0 {rst*vdd}
+Vrst rst 0 {rst*vdd}
+Vrstb rstb 0 {(1-rst)*vdd}
 Vp1 p1 0 {ph1*vdd}
 Vp1b p1b 0 {(1-ph1)*vdd}
 Vp1d p1d 0 {ph1d*vdd}
@@ -35,7 +36,7 @@ Vp2 p2 0 {ph2*vdd}
 Vp2b p2b 0 {(1-ph2)*vdd}
 Vp2d p2d 0 {ph2d*vdd}
 Vp2db p2db 0 {(1-ph2d)*vdd}
-Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst_int
+Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 kn_core
 .control
 set num_threads=1
@@ -73,7 +74,7 @@ foreach lev 0.55 0.6 0.65
   echo "ron_top1_ohm_at_$lev = $&r_t1"
   echo "ron_top2_ohm_at_$lev = $&r_t2"
 end
-* reset gates: p1 off, p2 on (the rst_int latch transparent), rst_int high
+* reset gates: p1 off, rst high
 alterparam ph1 = 0
 alterparam rst = 1
 foreach lev 0.55 0.6 0.65

@@ -1,4 +1,4 @@
-* kn_comparator: StrongARM latch + NAND SR latch.
+* kn_comparator: StrongARM latch + NOR SR latch.
 * Evaluates while clk (the strobe) is high; precharges while clk is low. On evaluation the side
 * whose input is higher discharges first: inp > inn pulls sn low and sets q = 1. The SR latch
 * holds q, qb through precharge (both sn and sp high) and through the next p1.

@@ -8,7 +8,7 @@
 * 0.80 ns at ss_hot (1 ns allowed); every mode right to 1 mV at tt, ss_cold, ss_hot, ff_hot.
 * Gate drivers: single gates straight from the phases (p1d/p1db, p2d/p2db), so a switch's n and
 * p gates move within one gate delay of each other and the plates follow p1d by ~0.1 ns.
-.subckt kn_dac q qb loop_en kick p1d p1db p2 p2b p2d p2db vrefp vrefn vcm dacp dacn vdd vss
+.subckt kn_dac q loop_en kick p1d p1db p2 p2b p2d p2db vrefp vrefn vcm dacp dacn vdd vss
 * ---- p2-transparent latch (le): D = loop_en, Q = le, QB = leb ----
 * TG in (on while p2 = 1), two inverters, TG feedback (on while p2 = 0). Q follows D during
 * p2 and holds through p1, p1d. All 1/0.15 n, 2/0.15 p: it drives two gate loads.
@@ -45,7 +45,6 @@ XLq3p ql qlb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XLq4n q_m p2b ql vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ feedback TG
 XLq4p q_m p2 ql vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- end of latch (q) ----
-* qb is unused: the latched q gives both senses (the port stays for the fixed interface)
 * ---- selection, from latched signals only (static through p1d) ----
 * X = le ? q : k   (plates to +ref: dacp = vrefp, dacn = vrefn)
 XGXna xb le GX_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ xb = !(le&q | !le&k)
