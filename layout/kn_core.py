@@ -77,11 +77,14 @@ PLAN = {(1, "top2"): ("L", 0), (1, "sum1"): ("L", 1), (2, "top1"): ("L", 0),
         (6, "sum1"): ("R", 0)}
 FALLBACK = (("L", 0), ("R", 0), ("L", 1), ("R", 1))
 
-# buses (met3), from the array outward; p and n share a row where neither crosses
+# buses (met3), from the array outward; p and n share a row where neither crosses. The
+# output rows run the whole width, ordered so that twins have twin neighbours; vss below.
 BUS_W, BUS_P = 0.4, 0.8
-TOP_BUSES = ["top2p top2n", "sum2p sum2n", "top1p top1n", "sum1p", "sum1n"]
+ROW_END = 0.3            # a bus row beyond its last via
+JOG = M3_S / 2 + ROW_END   # a via on a shared row stays this far from the centre line
+TOP_BUSES = ["top2p top2n", "sum2p sum2n", "top1p top1n", "sum1p sum1n"]
 TOP_PORTS = ["vcmi", "p1", "p1b", "p2", "p2b", "rst", "rstb"]
-BOT_BUSES = ["out2p", "out2n", "out1p", "out1n", "xp xn", "dp dn", "rp rn", "a0p a0n",
+BOT_BUSES = ["out2p", "out1n", "out1p", "out2n", "vss", "xp xn", "dp dn", "rp rn", "a0p a0n",
              "dacp dacn"]
 BOT_PORTS = ["vinp vinn", "vcm", "p1d", "p1db", "p2d", "p2db", "rst", "rstb"]
 SIDE = ["vss", "vdd", "rst", "rstb"]   # met2 lines left of the block joining both strips
@@ -327,7 +330,8 @@ def draw_array(top, rows):
             kinds = sorted({unit_nets(tk[:-1], tk[-1])[1][:-1] for tk in (rw[c] for rw in rows)
                             if tk != DUMMY}, key=SLOT_ORDER.index)
             assert len(kinds) <= SLOTS, f"column {c}: more bottom nets than met1 tracks"
-            bx = x + (kinds.index(b[:-1]) - (SLOTS - 1) / 2) * M1_PITCH
+            m = -1 if c >= nc / 2 else 1
+            bx = x + m * (kinds.index(b[:-1]) - (SLOTS - 1) / 2) * M1_PITCH
             box(top, VIA2, x, y - VY, VIA2_W)
             span = (SLOTS - 1) / 2 * M1_PITCH + PAD1 / 2
             rect(top, M2, x - span, y - VY - PAD12 / 2, x + span, y - VY + PAD12 / 2)
@@ -356,18 +360,21 @@ def bus_rows(nets, y0, step):
 
 
 def place_strip(top, tgs, items, y_rail, flip, bus_y, port_y, bus_on_m4, conn):
-    """TGs side by side, vss rails aligned; lines to the bus rows and to the port rows."""
+    """TGs side by side, vss rails aligned, the n half a mirror image of the p half; lines to
+    the bus rows and to the port rows."""
     s = -1 if flip else 1
     k_max = max(k for _, (*_, k) in items)
     vdd = y_rail + s * (tg_geometry(k_max)[4] - tg_geometry(k_max)[3])
     for x, (name, sn, dn, en, enb, k) in items:
         hn, hp, py, rail_n, rail_p = tg_geometry(k)
         y0 = y_rail - s * rail_n
-        top.add(gdstk.Reference(tgs[k], (x, y0), x_reflection=flip))
+        m = -1 if x > 0 else 1      # n half mirrored about the centre line
+        top.add(gdstk.Reference(tgs[k], (x, y0), rotation=math.pi if m < 0 else 0,
+                                x_reflection=flip != (m < 0)))
         vline(top, M1, x, y0 + s * rail_p, vdd, 0.3)            # vdd rail down to the strip's
         for dx, net, y_in in ((X_S, sn, hn / 2), (X_D, dn, -hn / 2), (X_EN, en, 0),
                               (X_ENB, enb, py - hp - 0.32)):
-            lx, ly = x + dx, y0 + s * y_in
+            lx, ly = x + m * dx, y0 + s * y_in
             if net in bus_y:
                 ty = bus_y[net]
                 if bus_on_m4:   # met2 -> met3 pad -> met4 up, over the met1 column tracks
@@ -388,7 +395,7 @@ def place_strip(top, tgs, items, y_rail, flip, bus_y, port_y, bus_on_m4, conn):
 
 
 def strip_items(sw, order):
-    """x of each TG: the p half left of the middle in the order given, the n half mirrored."""
+    """x of each TG: the p half left of the middle in the order given, the n half right."""
     out = []
     for t in sw:
         name = t[0]
@@ -438,13 +445,16 @@ def draw(rows):
         vline(top, M1, x, bb[net] - PAD12 / 2, y, M1_TRACK)
         stack12(top, x, bb[net])
         conn_b.setdefault(net, []).append(x)
+    conn_b["vss"] = [max(max(v) for v in conn_b.values())]     # shield row, the whole width
     tops = sorted(tops)
     for i, (x, net) in enumerate(tops):
         vline(top, M4, x, y_top, tb[net] + VIA3_W / 2 + M4_ENC_V3, M4_W)
-        via3(top, x, tb[net])
+        vx = math.copysign(max(abs(x), JOG), x)     # off the centre line: p and n share the row
+        rect(top, M4, x, tb[net] - STUB / 2, vx, tb[net] + STUB / 2)
+        via3(top, vx, tb[net])
         if i and tops[i - 1][1] == net and x - tops[i - 1][0] < PX / 2:
             rect(top, M4, tops[i - 1][0], tb[net] - STUB / 2, x, tb[net] + STUB / 2)  # one gap
-        conn_t.setdefault(net, []).append(x)
+        conn_t.setdefault(net, []).append(vx)
 
     # side lines (met2) left of everything, joining the strips' supplies and resets
     x_left = min([x_lo] + [x - TG_P / 2 for x, _ in upper + lower] +
@@ -453,6 +463,7 @@ def draw(rows):
     y_lo, y_hi = min(bp.values()) - 1.0, max(tp.values()) + 1.0
     for n, x in side_x.items():
         vline(top, M2, x, y_lo, y_hi, 0.6)
+    spans = {}
     for rows_y, conn in ((bb, conn_b), (bp, conn_b), (tb, conn_t), (tp, conn_t)):
         for net, y in rows_y.items():
             xs = conn.get(net, [])
@@ -461,9 +472,13 @@ def draw(rows):
                 box(top, VIA2, side_x[net], y, VIA2_W)
             if not xs:
                 raise ValueError(f"bus {net} has nothing on it")
-            hline(top, M3, y, min(xs) - 0.3, max(xs) + 0.3)
+            hline(top, M3, y, min(xs) - ROW_END, max(xs) + ROW_END)
+            spans.setdefault(y, []).append((min(xs) - ROW_END, max(xs) + ROW_END))
             if net in PORTS.split() and net not in SIDE:
                 label(top, M3, net, min(xs), y)
+    for y, sp in spans.items():
+        sp.sort()
+        assert all(b[0] - a[1] + 1e-9 >= M3_S for a, b in zip(sp, sp[1:])), "m3.2 on a shared row"
     # supply rails along each strip and to the side lines (via1); the frames' bar to vss
     for y, net, items in ((y_bs, "vss", lower), (vdd_b, "vdd", lower), (y_ts, "vss", upper),
                           (vdd_t, "vdd", upper)):

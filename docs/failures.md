@@ -98,3 +98,37 @@ cycles to start up; two take 5.
 ## A 0.25 ns step ceiling read as slow CMFB settling (benches/cmfb.sp)
 Cause: numerical jumps of 1.5 to 2 mV from cycle to cycle read as 12 to 16 cycles of
 settling. Fix: a 0.1 ns ceiling in that bench: 5 cycles.
+
+## The 50 fF unit too small for the noise budget (kn_core)
+Cause: the architecture's -64 dBFS bound on thermal noise in 200 kHz at 85 C: its figures
+were kT/C at 27 C. make budget (2026-12-21 22:10 UTC, unit 50 fF) gave kT/C alone at
+-62.71 dBFS at the low-capacitance corner (units 14 % small) and 85 C, 1.29 dB over; 66.4 fF
+is the smallest unit for kT/C alone. Fix: a 72 fF unit (5.85 um capm), kT/C -64.37 dBFS there
+(make budget, 22:21 UTC). With the OTAs' noise, a hand estimate until .noise exists, the
+total stays over the bound (signoff/pending: noise_estimate).
+
+## A2's settling with the 72 fF unit (kn_core, kn_ota)
+Cause: the integrating path of integrator 2 (vcm through xc and dc onto 2.3 pF of Cx and Cd,
+top2 through t2i onto sum2) ran through 8/0.15 and 16/0.35 gates, about 1 kOhm at ss_cold:
+an RC of about 2 ns inside A2's loop. settle bench at ss_cold, schematic: 19.5 ns (row 20),
+18.1 ns with 1.3 times the OTA current alone (2026-12-21 22:16 and 22:19 UTC). Fix:
+integrator 2's six switches a side at twice the gate (16/0.15 and 32/0.35) and the OTA at
+1.3 times its first-cut current: 13.0 ns at ss_cold and 14.5 ns at ss_hot (signoff sim of the
+settle bench, 22:25 and 22:32 UTC; 14.9 ns at ss_cold with the switches alone).
+
+## The core's ratio bench read 0.2 to 0.44 % low (benches/core_ratio.sp)
+Cause: ngspice's default tolerances (reltol 1e-3) lose about 0.2 % of the charge a transfer,
+so the schematic, which has no wiring at all, read Cd/Ci2 -0.20 % and Cr/Ci1 -0.44 %. At
+reltol 1e-6 the same deck reads -0.02 %; with the wider switches that setting stopped with
+"Timestep too small" on the ideal phase sources. Fix: reltol 1e-5 and chgtol 1e-17, the
+phases through 20 Ohm (about 0.03 % of scatter). The ring-down, which fits a frequency over
+60 cycles, moved only 0.002 % between reltol 1e-3 and 1e-5 (tt: -0.2098, -0.2080 and
+-0.2081 %), so its default stays.
+
+## The first drawn core's top-plate wiring coupled to other units (layout/kn_core.py)
+Cause: met4 tracks of the top plates ran over units of other nets, and Magic's extraction
+couples met4 over a unit to its met3 bottom plate: top2-out2 4.8 fF and sum2-out2 3.1 fF a
+side (first cut, 2026-12-21 22:16 UTC), about -0.76 % of notch from top2-out2 alone. Fix:
+every unit the same stub from its via3 into the gap beside it, tracks only in the gaps, and
+a vss met4 frame over every plate's rim: top2-out2 0.09 fF, sum2-out2 1.23 fF a side, carried
+alike by every unit, so the ratios hold (kilonotch_core, 23:05 UTC: within 0.053 %).
