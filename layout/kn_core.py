@@ -92,8 +92,13 @@ SIDE = ["vss", "vdd", "rst", "rstb"]   # met2 lines left of the block joining bo
 TOP_ORDER = ["t2i", "t2s", "r2", "t1i", "t1s", "r1"]
 BOT_ORDER = ["ro", "ds", "dc", "xs", "xc", "rs", "rc", "a0s", "a0c"]
 
-# transmission gate: nfet over pfet, lines at fixed offsets from the gate's centre
+# transmission gate: nfet over pfet, lines at fixed offsets from the gate's centre. Every
+# finger 8 um (nfet) or 16 um (pfet) wide: a unit TG one finger, a double one two, so both
+# stand as tall. S/D stripes and nfet gate pads as the generator draws them, by fingers.
 TG_P = 6.0               # strip pitch
+STRIPES_N = {1: (-0.22, 0.22), 2: (-0.48, 0, 0.48)}
+STRIPES_P = {1: (-0.32, 0.32), 2: (-0.64, 0, 0.64)}
+GATES_N = {1: (0,), 2: (-0.24, 0.24)}     # nf 2: first gate's pad below, second's above
 X_S, X_D, X_EN, X_ENB = -1.9, 1.9, -2.6, 2.6
 LINE_W = 0.3
 
@@ -160,6 +165,8 @@ def device_cells():
     """nfet and pfet of a TG, unit and double gate, from Magic's sky130 generator (kn_tg.tcl)."""
     build = OUT / "devices"
     build.mkdir(parents=True, exist_ok=True)
+    for f in build.glob("kn_tg*"):     # Magic would load an old .mag and draw over it
+        f.unlink()
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
                     str(PDK / "libs.tech/magic/sky130A.magicrc"),
                     str(ROOT / "layout" / "kn_tg.tcl")], check=True, cwd=build,
@@ -173,39 +180,40 @@ def device_cells():
     return cells
 
 
-def tg_geometry(k):
-    """nfet and pfet half widths of a TG of k unit gates (4 fingers), the pfet's centre, rails."""
-    hn, hp = 1.0 * k, 2.0 * k
+def tg_geometry():
+    """nfet and pfet finger half widths, the pfet's centre, rails: alike for both TG sizes."""
+    hn, hp = 4.0, 8.0
     py = -(hn + hp + 3.09)
     return hn, hp, py, hn + 0.785, py - hp - 0.83   # vss rail above, vdd rail below
 
 
 def tg_cell(dev, k):
-    """One TG: generator devices, S/D straps (met2), gate bars (met1), supply rails (met1)."""
-    hn, hp, py, rail_n, rail_p = tg_geometry(k)
+    """One TG of k fingers: generator devices, S/D straps (met2), gate bars (met1), supply
+    rails (met1)."""
+    hn, hp, py, rail_n, rail_p = tg_geometry()
     sfx = "2" if k == 2 else ""
     cell = gdstk.Cell(f"kn_tg{sfx}")
     cell.add(gdstk.Reference(dev[f"kn_tgn{sfx}"], (0, 0)),
              gdstk.Reference(dev[f"kn_tgp{sfx}"], (0, py)))
-    for y0, xs, sy in ((0, 0.48, hn / 2), (py, 0.64, hp / 2)):
-        # stripes alternate S D S D S; S strap above the centre, D strap below
-        stripes = [-2 * xs, -xs, 0, xs, 2 * xs]
-        for i, x in enumerate(stripes):
+    for y0, xs, sy in ((0, STRIPES_N[k], hn / 2), (py, STRIPES_P[k], hp / 2)):
+        # stripes S D (S); S strap above the centre, D strap below
+        for i, x in enumerate(xs):
             y = y0 + (sy if i % 2 == 0 else -sy)
             box(cell, M1, x, y, 0.26, 0.32)
             box(cell, VIA1, x, y, VIA1_W)
-        hline(cell, M2, y0 + sy, X_S - LINE_W / 2, stripes[4] + 0.16, 0.32)
-        hline(cell, M2, y0 - sy, stripes[1] - 0.16, X_D + LINE_W / 2, 0.32)
+        hline(cell, M2, y0 + sy, X_S - LINE_W / 2, xs[::2][-1] + 0.16, 0.32)
+        hline(cell, M2, y0 - sy, xs[1] - 0.16, X_D + LINE_W / 2, 0.32)
     vline(cell, M2, X_S, py + hp / 2 - 0.16, hn / 2 + 0.16)
     vline(cell, M2, X_D, py - hp / 2 - 0.16, -hn / 2 + 0.16)
-    # nfet gates alternate top and bottom: bars joined by a met1 C on the left
-    rect(cell, M1, X_EN - 0.15, hn + 0.16, 0.865, hn + 0.39)
-    rect(cell, M1, X_EN - 0.15, -hn - 0.39, 0.385, -hn - 0.16)
+    # nfet gate pads: first gate's below, last gate's above; bars joined by a met1 C
+    gates = GATES_N[k]
+    rect(cell, M1, X_EN - 0.15, hn + 0.16, gates[-1] + 0.145, hn + 0.39)
+    rect(cell, M1, X_EN - 0.15, -hn - 0.39, gates[0] + 0.145, -hn - 0.16)
     vline(cell, M1, X_EN, -hn - 0.39, hn + 0.39)
     via1(cell, X_EN, 0)
     # pfet gates contacted at both ends: the bottom bar carries it to the right
-    rect(cell, M1, -1.115, py - hp - 0.435, X_ENB + 0.15, py - hp - 0.205)
-    rect(cell, M1, -1.115, py + hp + 0.205, 1.115, py + hp + 0.435)   # top pads: m1.6
+    rect(cell, M1, -0.475, py - hp - 0.435, X_ENB + 0.15, py - hp - 0.205)
+    rect(cell, M1, -0.475, py + hp + 0.205, 0.475, py + hp + 0.435)   # top pads: m1.6
     via1(cell, X_ENB, py - hp - 0.32)
     # rails over the generator's ring contacts: vss above the nfet, vdd below the pfet
     hline(cell, M1, rail_n, -TG_P / 2, TG_P / 2, 0.23)
@@ -363,15 +371,13 @@ def place_strip(top, tgs, items, y_rail, flip, bus_y, port_y, bus_on_m4, conn):
     """TGs side by side, vss rails aligned, the n half a mirror image of the p half; lines to
     the bus rows and to the port rows."""
     s = -1 if flip else 1
-    k_max = max(k for _, (*_, k) in items)
-    vdd = y_rail + s * (tg_geometry(k_max)[4] - tg_geometry(k_max)[3])
+    hn, hp, py, rail_n, rail_p = tg_geometry()
+    vdd = y_rail + s * (rail_p - rail_n)
     for x, (name, sn, dn, en, enb, k) in items:
-        hn, hp, py, rail_n, rail_p = tg_geometry(k)
         y0 = y_rail - s * rail_n
         m = -1 if x > 0 else 1      # n half mirrored about the centre line
         top.add(gdstk.Reference(tgs[k], (x, y0), rotation=math.pi if m < 0 else 0,
                                 x_reflection=flip != (m < 0)))
-        vline(top, M1, x, y0 + s * rail_p, vdd, 0.3)            # vdd rail down to the strip's
         for dx, net, y_in in ((X_S, sn, hn / 2), (X_D, dn, -hn / 2), (X_EN, en, 0),
                               (X_ENB, enb, py - hp - 0.32)):
             lx, ly = x + m * dx, y0 + s * y_in
@@ -425,17 +431,14 @@ def draw(rows):
 
     # bottom: bus rows, strip, port rows
     bb = bus_rows(BOT_BUSES, edge_bot, -1)
-    k_lo = max(t[5] for _, t in lower)
     y_bs = min(bb.values()) - BUS_W / 2 - M3_S - 1.6          # vss rail of the bottom strip
-    depth = tg_geometry(k_lo)[3] - tg_geometry(k_lo)[4] + 0.6
+    depth = tg_geometry()[3] - tg_geometry()[4] + 0.6
     bp = bus_rows(BOT_PORTS, y_bs - depth - 0.6, -1)
     conn_b = {}
     vdd_b = place_strip(top, tgs, lower, y_bs, False, bb, bp, True, conn_b)
     # top: bus rows, strip (flipped), port rows
     tb = bus_rows(TOP_BUSES, edge_top, 1)
-    k_hi = max(t[5] for _, t in upper)
     y_ts = max(tb.values()) + BUS_W / 2 + M3_S + 0.6
-    depth = tg_geometry(k_hi)[3] - tg_geometry(k_hi)[4] + 0.6
     tp = bus_rows(TOP_PORTS, y_ts + depth + 0.6, 1)
     conn_t = {}
     vdd_t = place_strip(top, tgs, upper, y_ts, True, tb, tp, False, conn_t)
@@ -521,6 +524,12 @@ def coupling(path):
         print(f"{a}-{b}: {caps.get(frozenset((a, b)), 0):.3f} fF")
     for n in ("sum1p", "sum1n", "sum2p", "sum2n"):
         print(f"{n}-vss: {caps.get(frozenset((n, 'vss')), 0):.2f} fF")
+    print("to phases and supplies, fF, p | n:")
+    for n in ("top1", "top2", "sum1", "sum2"):
+        row = [f"{o} {caps.get(frozenset((n + 'p', o)), 0):.3f} | "
+               f"{caps.get(frozenset((n + 'n', o)), 0):.3f}"
+               for o in ("p1", "p1b", "p2", "p2b", "rst", "rstb", "vdd", "vss")]
+        print(f"  {n}: " + ", ".join(row))
     n = counts(read_units())
     unit = 2.0 * (UNIT_W + 0.15) ** 2     # fF, the kit's cap_mim_m3_1 at nominal
     for s, o in (("p", "n"), ("n", "p")):
