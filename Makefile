@@ -1,7 +1,9 @@
 # kilonotch: the make targets of the specification
 SHELL := /bin/bash
 PY ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+ALL_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the drawn core's configuration first: it is the shorter
+CONFIGS := $(filter %_core.toml,$(ALL_CONFIGS)) $(filter-out %_core.toml,$(ALL_CONFIGS))
 CONFIG := signoff/kilonotch.toml
 DEPS := build/pydeps/.installed
 export PYTHONPATH := $(CURDIR):$(CURDIR)/build/pydeps

@@ -2,7 +2,7 @@ kilonotch settle: A2 settling in its integrating phase, 0.5 V differential outpu
 * kn_core, kn_ota + kn_cmfb (switched, as transistors) as A2, kn_bias, kn_clkgen from a
 * 20 MHz clk; out1 from ideal sources, sum1 held at vcmi (an ideal A1). A second kn_cmfb on
 * out1 gives the phases their A1 load; the comparator's input is a 10 fF estimate a side.
-* Cycles 0..2 reset (rst_int passes the core's p2 latch during p2 of cycle 2). In cycle 3's
+* Cycles 0..2 reset (rst_int passes kn_rstlatch during p2 of cycle 2). In cycle 3's
 * p1 out1 steps to -0.25 V differential; Cx samples it on p2 of cycle 3 and A2 integrates
 * it on p1 of cycle 4: v2 = out2p - out2n steps by x v1 = -2 x -0.25 = +0.5 V.
 * settle_ns: from p1's rising edge (50 %) in cycle 4 to the last time v2 is more than 0.1 %

@@ -64,24 +64,24 @@ CHANNEL_HZ = 2.0 * measure.BAND_HZ  # 200 kHz around fs/4
 IN_BAND = CHANNEL_HZ / (FS_HZ / 2.0)
 FS_POWER = loop.FS_VOLTS ** 2 / 2.0  # V^2 of a 0 dBFS sine
 
-# OTA worst DC gain, dB: ota bench, signoff run 2026-12-21 19:23 UTC (README results)
+# OTA worst DC gain, dB: ota bench, CI run on a clean clone, 2026-12-21 23:04 UTC
 OTA_GAIN_DB = {"tt": 67.4, "ss_cold": 68.6, "ss_hot": 63.9, "ff_hot": 65.9}
-# ring-down of the same run (schematic, all effects), for comparison
-RINGDOWN = {"tt": (-0.194, 0.9976), "ss_cold": (-0.169, 0.9971),
-            "ss_hot": (-0.189, 0.9971), "ff_hot": (-0.159, 0.9977)}
+# ring-down of the same run (extracted core, all effects), for comparison
+RINGDOWN = {"tt": (-0.186, 0.9988), "ss_cold": (-0.148, 0.9992),
+            "ss_hot": (-0.179, 0.9986), "ff_hot": (-0.162, 0.9983)}
 CORNER_CAP = {"tt": "nom", "ss_cold": "high", "ss_hot": "high", "ff_hot": "low"}
 
-# Parasitics, ESTIMATES until make layout's extraction: the OTA's input Cgg (0.43 pF,
-# kn_ota.spice, tt op) and the first cut's wire loads (gen_core.py at 84965ca)
-CGG_OTA = 430e-15
-CP1 = CGG_OTA + 40e-15              # sum1
-CP2 = CGG_OTA + 40e-15              # sum2
-CT1 = 25e-15                        # top1, switched like a branch
-CT2 = 35e-15                        # top2
+# Parasitics: the OTA's input Cgg (about 0.56 pF, kn_ota.spice) and the drawn core's
+# wiring to vss (signoff extract of kn_core, 2026-12-21 23:39 UTC), rounded up
+CGG_OTA = 560e-15
+CP1 = CGG_OTA + 30e-15              # sum1
+CP2 = CGG_OTA + 30e-15              # sum2
+CT1 = 30e-15                        # top1, switched like a branch
+CT2 = 50e-15                        # top2
 C_LP = 120e-15                      # an output: CMFB sense unit, wire, drains
 C_CMP = 10e-15                      # comparator input on out2
 
-# OTA noise factors (kn_ota.spice, tt): input pair 2.6 mS, sinks 3.5 mS, top sources 1.2 mS
+# OTA noise factors (kn_ota.spice, tt, first cut; the 1.3x OTA scales all three alike)
 GAMMA = 2.0 / 3.0
 NF = 1.0 + (3.5 + 1.2) / 2.6
 
@@ -104,8 +104,8 @@ SETTLE_ERR = 1e-3                   # 0.1 % at 15.7 ns, settle bench, ss_cold, s
 COX = 3.9 * 8.854e-12 / 4.148e-9    # F/m^2, sw_tox_lv_nom of the kit's 1.8 V devices
 VT_LVT = 0.40                       # V, both lvt devices (estimate)
 VDD_MAX, VCMI = 1.89, 0.60
-Q_N = COX * 8e-6 * 0.15e-6 * (VDD_MAX - VCMI - VT_LVT)   # nfet_01v8_lvt 8/0.15
-Q_P = COX * 16e-6 * 0.35e-6 * (VCMI - VT_LVT)            # pfet_01v8_lvt 16/0.35
+Q_N = COX * 16e-6 * 0.15e-6 * (VDD_MAX - VCMI - VT_LVT)  # t2s: nfet_01v8_lvt 16/0.15
+Q_P = COX * 32e-6 * 0.35e-6 * (VCMI - VT_LVT)            # t2s: pfet_01v8_lvt 32/0.35
 INJ_SHARE_PER_V = 0.02
 LEAK_A = 1e-9                       # A a summing node: a bound far above junction leakage
 

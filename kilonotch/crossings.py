@@ -67,7 +67,7 @@ def write():
         if bench["name"] in BENCHES:
             lines += table("[[bench]]", bench)
     for spec in limits["spec"] + config["spec"]:
-        if spec["figure"].split(".")[0] not in BENCHES:
+        if spec["figure"].split(".")[0] not in BENCHES or "samples" in spec:
             continue
         spec = {k: v for k, v in spec.items() if k not in ("corners", "reason", "at", "samples", "statistic")}
         lines += table("[[spec]]", spec)
@@ -80,12 +80,36 @@ def main():
     path = write()
     print(f"wrote {path.relative_to(ROOT)}")
     run = subprocess.run(["signoff", "run", str(path.relative_to(ROOT)), "--only", "spec"], cwd=ROOT)
-    report = ROOT / "build" / "signoff" / "kilonotch_crossings" / "spec" / "table.md"
-    if not report.exists():
-        print("make crossings: no spec table was written", file=sys.stderr)
+    values = ROOT / "build" / "signoff" / "kilonotch_crossings" / "spec" / "values.csv"
+    if not values.exists():
+        print("make crossings: no spec values were written", file=sys.stderr)
         return 1
-    print(report.read_text())
+    print(by_corner(values.read_text()))
     return run.returncode
+
+
+def span(values):
+    if not values:
+        return "-"
+    low, high = min(values), max(values)
+    return f"{low:.4g}" if low == high else f"{low:.4g} .. {high:.4g}"
+
+
+def by_corner(text):
+    """A table of each row's worst value at each crossing (values.csv: row,where,value,...)."""
+    worst = {}
+    for line in text.splitlines()[1:]:
+        row, where, value = line.split(",")[:3]
+        corner = where.split()[0]
+        try:
+            worst.setdefault(row, {}).setdefault(corner, []).append(float(value))
+        except ValueError:
+            worst.setdefault(row, {}).setdefault(corner, []).append(float("nan"))
+    corners = list(CROSSINGS)
+    lines = ["| row | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for row, cells in worst.items():
+        lines.append(f"| {row} | " + " | ".join(span(cells.get(c, [])) for c in corners) + " |")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

@@ -1,16 +1,21 @@
 # Error budget (make budget)
 
-Run: `PYTHONPATH=/work/main python3 -m kilonotch.budget` (unit 50 fF, the default), on
-2026-12-21 at 22:10 UTC, on circuit/kn_core.units as it was in the working tree then.
-It took about 2 s. Pure Python (numpy); no simulation. Every figure below is from that run,
-unless a line names the 110 fF run (`--unit-ff 110`, same minute).
+Two runs of `PYTHONPATH=. python3 -m kilonotch.budget` (pure Python with numpy, about 2 s,
+no simulation), both on 2026-12-21:
+- 22:10 UTC, unit 50 fF (the first cut's), on the inputs of the first landing: it found the
+  unit too small for the noise bound, and set the drawn unit;
+- 23:40 UTC, unit 72 fF (the drawn unit, UNIT_W = 5.85 um, now the default), on the inputs
+  as they stand: the OTA gains and ring-downs of the CI run on a clean clone at 23:04 UTC
+  and the drawn core's extracted wiring (23:39 UTC). Its output is the second block below.
 
 Equations: kilonotch/budget.py's docstring (the Forward-Euler pole equations of
 "Switched-Capacitor Bandpass Delta-Sigma A/D Modulation at 10.7MHz", section "Filter
 structure", with the finite-gain integrator derived from charge conservation). Notch and
 radius come from the exact roots, not from a linearisation.
 
-Sources typed in:
+Sources typed in (for the 22:10 run; the 23:40 run takes the OTA gains and ring-downs of the
+23:04 CI run, 0.56 pF of OTA input Cgg, the extraction's wiring and integrator 2's wider
+switches, as kilonotch/budget.py now says):
 - OTA worst DC gain at each corner, and the ring-down figures beside it: signoff run
   2026-12-21 19:23 UTC (README results table), schematic with estimated wire loads.
 - Settling residual e_s = 0.1 %: the settle bench's threshold, met at 15.7 ns at ss_cold in
@@ -32,7 +37,7 @@ Sources typed in:
   (gamma 2/3, nf = 1 + (3.5 + 1.2)/2.6 = 2.81 from kn_ota.spice's gm's; sampled noise of
   each integrating and holding phase). No .noise run exists yet.
 
-## As printed
+## As printed at 50 fF (22:10 UTC)
 
 ```
 kilonotch budget, 2026-12-21 22:10 UTC: unit 50 fF, cap_mim_m3_1 4.850 um square; 42.83 fF at the low-capacitance corner (14.3 % small), 57.89 fF at the high
@@ -128,3 +133,81 @@ Smallest unit (fF, nominal)
   -0.077 .. -0.133 %; the difference (0.04 .. 0.10 %) is not explained by this budget.
   A transfer error of 0.1 % left at the end of p1 would account for 0.064 % of it; that
   is a guess, not measured.
+
+## As printed at 72 fF (23:40 UTC, the drawn unit)
+
+```
+kilonotch budget, 2026-12-21 23:40 UTC: unit 72 fF, cap_mim_m3_1 5.850 um square; 62.07 fF at the low-capacitance corner (13.8 % small), 82.84 fF at the high
+units a side (circuit/kn_core.units): ca0 2, cb0 2, cr 8, ci1 8, cx 16, cd 16, ci2 8
+
+Notch error (% of fs/4) and radius, exact roots of the FE pole equations
+line                                        notch          radius  alloc  margin
+OTA gain, tt 67.4 dB                       -0.089          0.9979   0.20  +0.111   ring-down -0.186 %, 0.9988
+OTA gain, ss_cold 68.6 dB                  -0.075          0.9983   0.20  +0.125   ring-down -0.148 %, 0.9992
+OTA gain, ss_hot 63.9 dB                   -0.128          0.9970   0.20  +0.072   ring-down -0.179 %, 0.9986
+OTA gain, ff_hot 65.9 dB                   -0.112          0.9975   0.20  +0.088   ring-down -0.162 %, 0.9983
+OTA gain, 60 dB (the row's floor)          -0.209          0.9952   0.20  -0.009
+capacitor mismatch, 3 sigma               +-0.046  0.9990..1.0010   0.10  +0.054
+coupling across Ci2, 0.6 fF a side         -0.066          1.0000   0.10  +0.034
+settling, e_s 0.1 % on x and D             -0.064          1.0000   0.02  -0.044
+injection and leakage (estimate)           -0.022          1.0003   0.08  +0.058
+sum of lines (gain at ss_hot)              -0.326                   0.50  +0.174
+all lines at once, worst corner            -0.319  0.9971..1.0003   0.50  +0.181   radius target 0.995..1.002
+
+Per fF and per line (unit 72 fF)
+  top2 to out2 (acts as Ci2)                 -0.1103 % a fF a side; the 0.1 % line allows 0.91 fF
+  top2 to the other side's Cd (acts as -Cd)  -0.0552 % a fF a side; the 0.1 % line allows 1.81 fF
+  settling: the 0.02 % line allows e_s <= 0.0314 %
+  injection: channel charge n 17.8 fC, p 18.6 fC; 2 %/V of the larger: D error 0.0324 %; leakage 1 nA: 0.00217 % (estimates)
+  mismatch: unit sigma 0.0783 % (sw_mm_cmim 0.47 % um / sqrt(area)); Cd/Ci2 a side 0.0339 %, differential 0.0240 %; dR - d differential 0.0339 %
+
+Noise at 85 C, referred to the input, both sides, 200 kHz of fs/2, dBFS
+  integrator 2's charge reaches the input 0.707 x integrator 1's (Ci1 |z-1| / Cx); a v2 error |z-1| / (a |x|) = 2.83 x (architecture: about 2.8)
+  branch                          C a side      72 fF    62.1 fF
+  Ca0                               144 fF      -76.6      -75.9
+  Cb0                               144 fF      -76.6      -75.9
+  Cr                                576 fF      -70.6      -69.9
+  Cx                               1152 fF      -70.6      -69.9
+  Cd                               1152 fF      -70.6      -69.9
+  top1 wiring (est.)                 30 fF      -83.4      -82.1
+  top2 wiring (est.)                 50 fF      -84.2      -82.9
+  A1 integrating (est.)                         -75.3      -75.0
+  A1 held, Cx samples (est.)                    -72.1      -71.2
+  A2 integrating (est.)                         -72.8      -72.4
+  A2 held, Cd samples (est.)                    -73.5      -72.6
+  A2 held, Cr samples (est.)                    -76.5      -75.6
+  kT/C                                         -65.00     -64.34
+  OTAs (estimate)                              -66.76     -66.07
+  total (estimate)                             -62.78     -62.11
+  OTAs / kT/C: 0.67 at 72 fF, 0.67 at 62.1 fF (gamma 0.67, nf 2.81, output load 120 fF besides the core)
+  kT/C at 27 C, for comparison: -65.77 and -65.11 dBFS
+
+Ideal loop (kilonotch/loop.py), 65536 cycles, Hann, tone on the bin nearest 5.05 MHz, phase 0
+  peak of -10..0 dBFS in 0.5 dB steps: -1.0 dBFS, SNDR 52.83 dB, in-band quantization noise -53.84 dBFS
+  -6 dBFS: SNDR 44.00 dB, in-band quantization noise -50.01 dBFS
+  -1.0 dBFS with the low-capacitance total added: SNDR 52.22 dB
+  -6.0 dBFS with the low-capacitance total added: SNDR 43.74 dB
+  bound: <= -64 dBFS and 10 dB under -53.84: -64.00 dBFS. Low-capacitance corner, 85 C: total -62.11 dBFS, margin -1.89 dB
+
+Smallest unit (fF, nominal)
+  mismatch, 3 sigma notch <= 0.1 %: 15.2 fF; 72 fF gives 0.046 %, margin +0.054 %
+  noise, kT/C + OTAs at the low-capacitance corner, 85 C, <= -64.00 dBFS: 109.2 fF; 72 fF margin -1.89 dB
+  noise, kT/C alone, same corner: 66.8 fF; 72 fF margin +0.34 dB
+  unit 72 fF holds for mismatch and kT/C (needs 66.8 fF)
+  unit 72 fF is too small for mismatch, kT/C and the OTAs' estimate (needs 109.2 fF)
+```
+
+## Reading at 72 fF
+
+- kT/C alone: -64.34 dBFS at the low-capacitance corner and 85 C, 0.34 dB under the bound
+  (66.8 fF is the smallest unit for it). With the OTAs' hand estimate the total is
+  -62.11 dBFS, 1.89 dB over: open until .noise gives the OTAs' share (signoff/pending:
+  noise_estimate).
+- Mismatch: 3 sigma of the notch 0.046 % of fs/4 (line 0.1 %). The sign-off's 10-sample
+  mismatch run (23:04 UTC) gave mean -+ 3 sigma -0.245 .. -0.127 %, about +-0.059 %.
+- Coupling: the extraction gives top2 to out2 0.09 fF a side and nothing onto the other
+  side's Cd plate; the core's own row (effective ratios, kilonotch_core) is within 0.065 %
+  at every corner.
+- Settling: the line stays over its 0.02 % at the bench's 0.1 % threshold (as at 50 fF).
+- The ring-downs read -0.148 .. -0.186 % where finite gain alone predicts -0.075 .. -0.128 %;
+  the rest is not split by this budget.

@@ -132,3 +132,30 @@ side (first cut, 2026-12-21 22:16 UTC), about -0.76 % of notch from top2-out2 al
 every unit the same stub from its via3 into the gap beside it, tracks only in the gaps, and
 a vss met4 frame over every plate's rim: top2-out2 0.09 fF, sum2-out2 1.23 fF a side, carried
 alike by every unit, so the ratios hold (kilonotch_core, 23:05 UTC: within 0.053 %).
+
+## Switch on-resistance over 1 kOhm once drawn, and a slow extracted modulator (layout/kn_core.py)
+Cause: each switch device was drawn as four fingers (2 um n, 4 um p); the kit's models of
+the narrower devices conduct less, so the extracted core read 1177 Ohm at 0.9 V at ss_cold
+(row switch_ron, 1 kOhm; CI run on a clean clone, 2026-12-21 23:04 UTC), and Magic extracts
+each finger as a transistor (240 for 60), which made a transistor cycle of the modulator
+cost 3.35 CPU-s against 1.8 on the schematic. Fix: one finger a device (two for integrator
+2's wider switches): 84 transistors, 897 Ohm (signoff sim of the switches bench, ss_cold,
+23:45 UTC), 15 % more core area.
+
+## Magic drew new devices over old ones (layout/kn_core.py)
+Cause: Magic loaded the previous run's device cells (.mag) from the build folder and drew the
+new generator's output over them, which shorted every switch port to the substrate. Fix:
+the script empties its device folder before Magic runs.
+
+## Non-overlap out of its window under mismatch (kn_clkgen)
+Cause: the lag of p_kd rising spread 1.37 times over corners and temperatures (the plain
+pfet of the restoring inverter turned on far below mid-rail at ss, 1.71 V, -40 C), which
+left no room for mismatch; with the core's new loads, 10 fixed-seed samples gave the
+largest non-overlap 1.885 .. 2.025 ns at ss -40 C and the smallest 0.799 .. 0.884 ns at ff
+-40 C (signoff sim of the clkgen bench, 2026-12-21 22:29 UTC). Skewed inverters with a
+C-element, two gap-style stages a lag, and longer mirror sources (their drain charge cut the
+lags to 0.15 ns) did not help. Fix: an lvt pfet in the restoring inverter (lags spread 1.05
+to 1.10 times), a 60 uA rising ramp, four copies of the reference diode in the local bias
+and a stiffer sensing stage: 1.766 .. 1.858 ns and 0.895 .. 0.949 ns over the same samples
+(2026-12-22 00:02 and 00:03 UTC), rows nonoverlap_max_mismatch and nonoverlap_min_mismatch.
+kn_clkgen draws about 0.22 mW more at tt.
