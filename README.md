@@ -42,7 +42,45 @@ units, 120 in all, each its own instance, in a common-centroid array with a ring
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Run: `.ci/run` on a clean clone of main with the shared folder beside it (CI=true, an
+empty HOME), 2026-12-22 00:18 to 00:39 UTC, 1237 s on 8 cores, on commit 4ea61e8 (the
+circuits as they stand; later commits change only docs). kn_core is judged from its
+layout: `make layout` draws it, the sign-off extracts it (C only) and every bench of the
+modulator simulates that extraction; the other blocks are schematics (the sign-off's table
+calls such rows "met on the schematic" for that reason). Verdicts: kilonotch_core SIGNOFF
+PASS (DRC, LVS, extraction, ratio rows, both planted faults caught); kilonotch SIGNOFF
+OPEN: every row built is met, and the 6 rows whose benches come with the next issue (model
+and logic) are in signoff/pending.
+
+| row (the specification's) | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| notch error, ring-down, extracted core, % of fs/4 | -1 .. 1 | -0.182 | -0.150 | -0.177 | -0.162 |
+| notch error, 10 mismatch samples at tt, mean -+ 3 sigma | -1 .. 1 | -0.233 .. -0.137 | | | |
+| pole radius, ring-down, extracted core | 0.990 .. 1.005 | 0.9989 | 0.9990 | 0.9985 | 0.9984 |
+| -6 dBFS tone at 5.05 MHz, 256 cycles, error against \|STF\| = 1, dB (extracted core) | -1 .. 1 | 0.006 | 0.012 | -0.030 | -0.046 |
+| power, bias current included, mW (extracted core) | <= 4.5 (tt) | 3.53 | | | |
+| OTA DC gain, worst of 4 loadings and +-0.5 V output, dB | >= 60 | 67.4 | 68.6 | 63.9 | 65.9 |
+| OTA phase margin, worst of 4 loadings, deg | >= 60 | 74.4 | 77.6 | 79.5 | 71.7 |
+| A2 settling to 0.1 % of a 0.5 V step, ns | <= 20 (ss_cold) | | 14.3 | | |
+| peak SNDR (model), model agreement, logic rows | | not built yet | | | |
+
+The drawn core alone (kilonotch_core, same run): effective Cd/Ci2, Cx/Ci2 and Cr/Ci1 by
+charge over clocked cycles within 0.043 % of 2, 2 and 1 at every corner (limit 0.16 %);
+raw couplings top2 to out2 0.09 fF and sum2 to out2 1.23 fF a side (every unit alike), top2
+to the other side's Cd plate 0; 113.4 x 178.7 um (0.020 mm^2), 120 units of 72 fF, 48
+dummies, 30 transmission gates. Its picture is docs/kn_core_layout.png.
+
+The project's own rows (unlocked), worst over the corners of the same run: largest states
+at -6 dBFS |v1| 0.322 V and |v2| 0.364 V (<= 0.38 and 0.50); kick charge 0.998 of Cb0 x vref
+(0.97 .. 1.03); summing nodes' common mode at reset release 0.582 .. 0.596 V; OTA tail V_SD
+>= 0.308 V; CMFB settles in 5 cycles; switch Ron <= 897 Ohm at ss_cold; non-overlap 0.937 ..
+1.815 ns (0.8 .. 2) and phase lag 0.357 .. 0.420 ns (0.3 .. 0.8) at -40 and 85 C, and over
+10 mismatch samples the largest 1.893 ns (mean + 3 sigma, ss -40 C) and the smallest 0.870 ns
+(mean - 3 sigma, ff -40 C); edges <= 0.097 ns; comparator decision <= 0.95 ns, offset sigma
+4.6 mV (10 samples); DAC plates settle in <= 0.78 ns with no wrong level. The planted Cd slip
+(one unit too many a side, in the unit map) was caught by both configurations through the
+drawn core, and the unit wired to the wrong net by LVS. The crossings of the
+specification's ranges are in docs/corners.md, the error budget in docs/budget.md.
 
 ## Two commands
 
@@ -110,7 +148,24 @@ ibias.
 
 ## Notes on running
 
-NOTES_PLACEHOLDER
+- Cost of a transistor cycle (the whole modulator, kn_ctrl through d_cosim, one ngspice
+  thread, KLU, 0.5 ns step ceiling, `/usr/bin/time signoff sim signoff/kilonotch.toml
+  ringdown|modulator --corner tt`, 2026-12-21): before the extracted core (schematic core,
+  ideal sources, 22:25 to 22:36 UTC) ring-down 146 CPU-s for 80 cycles, 1.82 s a cycle, and
+  modulator 549 CPU-s for 288 cycles, 1.91 s a cycle; with the extracted core of four
+  fingers a switch (240 transistors in the core, 23:02 UTC) 3.35 s a cycle of ring-down;
+  with the drawn core as it is (84 transistors, 23:41 to 23:53 UTC, real sources) 156 CPU-s
+  (1.95 s a cycle) and 556 CPU-s (1.93 s a cycle).
+- The whole CI run (above) took 1237 s on 8 cores: kilonotch_core about 1 minute, the
+  modulator's spec group 969 s (14 ring-downs, 4 modulator runs, every block bench and the
+  mismatch samples), then the planted fault's 4 ring-downs 208 s. The sign-off starts the
+  ring-downs first (the locked rows' order) and the modulator runs after them. On 2 cores
+  it would take roughly 50 minutes (an estimate from the CPU-seconds above: 18 ring-downs and
+  4 modulator runs come to about 85 CPU-minutes; not run).
+- A step ceiling of 1 or 2 ns instead of 0.5 ns moved the tt ring-down's notch by under
+  0.0005 % (and saved 7 and 15 % of its CPU), and 2 ns moved the tt modulator's STF error by
+  under 0.0001 dB (plain ngspice on the decks of a CI run with the four-finger core,
+  2026-12-21 23:27 to 23:52 UTC). It is not taken: the run is within its aim without it.
 - While designing, run one bench at one corner: `signoff sim signoff/kilonotch.toml BENCH
   --corner tt` (add `--samples 0` to skip a row's mismatch samples). Runs land in
   build/signoff/kilonotch.sim.BENCH/.

@@ -204,10 +204,11 @@ Smallest unit (fF, nominal)
   -62.11 dBFS, 1.89 dB over: open until .noise gives the OTAs' share (signoff/pending:
   noise_estimate).
 - Mismatch: 3 sigma of the notch 0.046 % of fs/4 (line 0.1 %). The sign-off's 10-sample
-  mismatch run (23:04 UTC) gave mean -+ 3 sigma -0.245 .. -0.127 %, about +-0.059 %.
+  mismatch run (CI, 2026-12-22 00:18 UTC) gave mean -+ 3 sigma -0.233 .. -0.137 %, about
+  +-0.048 %.
 - Coupling: the extraction gives top2 to out2 0.09 fF a side and nothing onto the other
-  side's Cd plate; the core's own row (effective ratios, kilonotch_core) is within 0.065 %
-  at every corner.
+  side's Cd plate; the core's own row (effective ratios, kilonotch_core) is within 0.043 %
+  at every corner (CI run on a clean clone, 2026-12-22 00:18 UTC).
 - Settling: the line stays over its 0.02 % at the bench's 0.1 % threshold (as at 50 fF).
 - The ring-downs read -0.148 .. -0.186 % where finite gain alone predicts -0.075 .. -0.128 %;
   the rest is not split by this budget.

@@ -24,7 +24,7 @@ rows' own `at` and `corners` dropped). Outside CI.
 
 The issue's "ss, -40 C, 1.71 V" is the sign-off's own ss_cold corner; it is not run again.
 
-Run: `make crossings`, 2026-12-22 00:14 UTC, on the circuits as committed with this table
+Run: `make crossings`, 2026-12-22 00:09 to 00:12 UTC, on the circuits as committed with this table
 (kn_clkgen's mismatch redesign included), with kn_core's C-only extraction; about 3 minutes
 on 8 cores. A first run at 23:50 UTC, before kn_clkgen's redesign, met every row too
 (largest non-overlap 1.915 ns at ss_cold_lowc, smallest 0.837 ns at ff_cold_hv).

@@ -19,7 +19,7 @@ build/signoff/kilonotch/report.json.
 | 6 | Reset shorted Ci, forcing the OTA inputs to 0.9 V | kn_core's reset ties each summing node to vcmi and shorts each OTA's outputs; the kick comes 8 cycles after reset is let go; the fit starts at kick + 4 | the ringdown and modulator post scripts print sum1_cm_v and sum2_cm_v one cycle after reset is let go, rows reset_common_mode_1 and _2 (0.55 to 0.65 V); the ringdown fit starts at the kick + 4 cycles | shown |
 | 7 | Noise budget of -70 dBFS was unreachable | integrator 2 at twice the scale (Ci2 8, Cx 16, Cd 16 units) in kn_core; the unit sized by make budget at the low-capacitance corner and 85 C: 72 fF | make budget (kilonotch/budget.py, docs/budget.md) prints each branch's kT/C referred through its own path (integrator 2 by 2.83 at fs/4): at 72 fF kT/C alone is -64.34 dBFS at the low-capacitance corner, 85 C (run 2026-12-21 23:40 UTC); the OTAs' share is a hand estimate until .noise (next issue) | kT/C shown; total pending (signoff/pending: noise_estimate) |
 | 8 | Notch allocation did not add up; parasitic line had no unit | budget lines re-cut (make budget prints each, per fF too); the drawn core's top plates carry identical stubs into the gaps between units, tracks only in the gaps, a vss frame on every plate's rim | the core's ratio row (kilonotch_core, effective Cd/Ci2, Cx/Ci2, Cr/Ci1 by charge) within 0.16 % at every corner, with the raw couplings printed beside it (top2 to out2 0.09 fF, sum2 to out2 1.23 fF a side, top2 to the other side's Cd plate 0); notch_error judged with the extracted core in the whole modulator at every corner (README, results) | shown |
-| 9 | CI time over its aim | ring-downs of 80 cycles, the modulator 32 + 256 cycles; KLU and a 0.5 ns step ceiling; the drawn core's switches one finger a device, so its extraction adds no transistors | the README's notes on running: CPU-seconds a transistor cycle before and after the extracted core, and the clean-clone CI run's time | see the README |
+| 9 | CI time over its aim | ring-downs of 80 cycles, the modulator 32 + 256 cycles; KLU and a 0.5 ns step ceiling; the drawn core's switches one finger a device (two in integrator 2), so its extraction holds 84 transistors where the schematic has 60 | the README's notes on running: 1.82 and 1.91 CPU-seconds a transistor cycle of the tt ring-down and modulator before the extracted core, 1.95 and 1.93 after (2026-12-21); `.ci/run` on a clean clone 1237 s on 8 cores (2026-12-22 00:18 UTC), within the 30-minute aim; about 50 minutes estimated on 2 cores | shown on 8 cores |
 
 Note on finding 1: the architecture bounds the ideal loop's states "up to 0 dBFS" by
 |v1| <= 0.38 V and |v2| <= 0.50 V. The loop equations (kilonotch/loop.py, 65536 cycles,
