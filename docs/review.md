@@ -41,7 +41,7 @@ signoff/pending; at the modulator's -6 dBFS the loop gives 0.340 V.
 |---|---|---|---|---|
 | 11 | Benches drive the IP from ideal sources | benches/sources.inc: each input through 1 kOhm a side (an on-chip IF amplifier's output, about 1 mS; the input's switched load averages 1/(fs Ca0), about 350 kOhm, and the RC is about 0.2 ns against 22 ns of p2d); clk from an ideal square of 1 ns edges through a user's two-inverter buffer into 100 fF of route; vrefp, vrefn, vcm and vcmi each through 100 Ohm (a reference buffer's output) with 10 pF at the pin. The ringdown and modulator decks use it; settle takes its references from it | the ringdown and modulator rows at every corner with these sources (README, results); at tt the ring-down moved from -0.1861 % (ideal sources) to -0.1844 % (schematic core, 2026-12-21 22:37 UTC); reference dips of at most 5.4 mV a DAC edge, back within 0.08 mV when p1d opens (a 48-cycle copy of the modulator deck, plain ngspice) | shown |
 | 12 | Stale comments | kn_comparator's first line names the NOR SR latch it has; kn_dac's unused port qb dropped (kn_modulator, benches/dac.sp follow) | reading the netlists; the dac bench's rows at every corner | shown |
-| 13 | Three commands to set up, not two | the Makefile's rule for build/pydeps (pip into the clone, from requirements.txt) is a prerequisite of `make typ`, `make test` and every target that runs Python | `make typ` and `make test` on a clean clone with an empty HOME: .ci/run runs `make test` alone (README, notes on running) | shown |
+| 13 | Three commands to set up, not two | the Makefile's rule for build/pydeps (pip into the clone, from requirements.txt) is a prerequisite of `make typ`, `make test` and every target that runs Python | `make typ` on a clean clone with an empty HOME (2026-12-22 00:40 UTC: pip install, netlist, kn_ctrl, layout, then the modulator at tt, exit 0 in 821 s); `make test` the same way, as .ci/run runs it alone (README, results) | shown |
 
 A2's settling at ss_hot (the issue's item 1c), with the clock generator of the first landing's
 second attempt and the 72 fF unit: 14.50 ns at ss_hot and 12.99 ns at ss_cold (signoff sim of
