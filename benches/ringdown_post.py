@@ -27,7 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kilonotch.measure import ringdown_fit  # noqa: E402
 from kilonotch.waves import T, per_cycle, read_wrdata, reset_release_cycle  # noqa: E402
 
-SAMPLE_AT = 22e-9         # within each cycle: 3 ns before clk falls (end of p1)
+SAMPLE_AT = 22e-9         # within each cycle: 3 to 4 ns before clk falls (end of p1)
 KICK_STEP_V = -0.25 * 0.5  # Cb0/Ci1 = 2/8 units, vrefp - vrefn = 0.5 V
 FIT_FROM = 4               # cycles after the kick (design review, findings 6 and 9)
 R = 1.0                    # r = Cr/Ci1, the loop equation's coefficient of v2 in v1

@@ -44,7 +44,7 @@ follows it within beta gm / C_L and leaves Cin v_s on the branches:
 var(v_s) = gamma nf kT beta / (2 C_L). Holding, the output carries it over
 beta_h and the next branch samples C v_o: var(v_o) = gamma nf kT / (2 beta_h C_L).
 
-Run: python3 -m kilonotch.budget [--unit-ff 50] [--ota-share X]
+Run: python3 -m kilonotch.budget [--unit-ff FF] [--ota-share X]  (default: the drawn unit)
 """
 
 import argparse

@@ -99,7 +99,7 @@ Smallest unit (fF, nominal)
   unit 50 fF is TOO SMALL: grow it before the core is drawn (mismatch and noise need 107.9 fF)
 ```
 
-## Reading
+## Reading at 50 fF (22:10 UTC)
 
 - **Noise binds, and 50 fF is too small.** At the low-capacitance corner (ff_hot, units
   14.3 % small) and 85 C, kT/C alone is -62.71 dBFS, 1.29 dB over the -64 dBFS bound; with
