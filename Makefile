@@ -1,4 +1,3 @@
-# kilonotch: the make targets of the specification
 SHELL := /bin/bash
 PY ?= python3
 ALL_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -8,7 +7,7 @@ CONFIG := signoff/kilonotch.toml
 DEPS := build/pydeps/.installed
 export PYTHONPATH := $(CURDIR):$(CURDIR)/build/pydeps
 
-.PHONY: all deps tables netlist core rtl layout typ corners ringdown crossings budget test pytest spectrum datasheet
+.PHONY: all deps tables netlist core rtl layout typ corners ringdown crossings budget test pytest results spectrum datasheet logic flow
 
 all: core rtl layout
 
@@ -69,5 +68,26 @@ test: deps all pytest
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-spectrum datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# kn_ctrl's Icarus benches, into build/logic
+logic:
+	sh tests/logic/run.sh tb
+	sh tests/logic/run.sh reset
+
+# kn_ctrl through the stock OpenROAD flow, into build/flow
+flow:
+	sh flow/run.sh build/flow
+
+# the sign-off's results, run once if missing
+results: deps all
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  test -f build/signoff/$$name/report.json || signoff run $$config || exit 1; \
+	done
+
+# model spectra at tt and the worst corner, SNDR against level: docs/plots/
+spectrum: deps all
+	$(PY) -m kilonotch.spectrum --corners
+
+# docs/datasheet.md and its plots from the sign-off's results
+datasheet: results spectrum
+	$(PY) -m kilonotch.datasheet

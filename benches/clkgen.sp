@@ -1,25 +1,14 @@
 kn_clkgen bench: non-overlap, delayed-phase lag, edges and strobe timing
-* kn_clkgen from a 20 MHz 50 % clk into the gates it drives in kn_core, kn_dac, both kn_cmfb
-* and kn_rstlatch, plus an estimate of the phase wiring.
-* Temperature and supply are signoff's (the row runs at temp = -40 and 85 C too).
-* Length: 4 clock cycles (200 ns); figures from clk's fall at 130 ns and its rise at 155 ns.
-* Mid-rail crossings for timing, 10-90 % for edges. Non-overlap: every falling early/delayed
-* phase of one against every rising early/delayed phase of the other, both transitions.
 .param tck=50n
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} 5n 0.1n 0.1n {tck/2-0.1n} {tck})
 Xdut clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss ibias kn_clkgen
-* the 20 uA reference into kn_bias, whose ibias net kn_clkgen mirrors; fed from their own supply so
-* that power_uw stays kn_clkgen's
+* bias reference, own supply
 Vddb vddb 0 {vdd}
 Iib vddb ibias 20u
 Xbias ibias vbp vbpc vbnc vbn vbcm vddb vss kn_bias
-* Loads: gate charge over a full swing / vdd, tt 27 C, each block's netlist with its nets at
-* their levels and one phase group stepped at a time (ngspice charge run, 2026-12-21 22:27 UTC;
-* 0.82..1.18x of it from ss -40 C to ff 85 C), + phase wiring, an ESTIMATE until the core is
-* extracted: 60 fF early, 100 fF delayed (the core's strips, scaled from a draft extraction to
-* the wider switches, + 30 fF of route).
+* phase loads, gates and wiring (estimate)
 Cp1 p1 0 0.11p  $ core 48 (2x 8/0.15, 2x 16/0.15 n) + cmfb 3 + wire 60 fF
 Cp1b p1b 0 0.125p  $ core 61 (2x 16/0.35, 2x 32/0.35 p) + cmfb 3 + wire 60 fF
 Cp1d p1d 0 0.215p  $ core 83 (4x 8/0.15, 4x 16/0.15 n) + dac 32 + wire 100 fF

@@ -1,17 +1,4 @@
 kilonotch cmfb: the switched-capacitor CMFB loop of one OTA in a clocked transient
-* kn_ota + kn_cmfb (switched, as transistors), kn_bias, kn_clkgen from a 20 MHz clk. Only
-* the common mode moves: the OTA's inputs sit at vcmi and each output carries 0.5 pF
-* (an estimate of an integrator's output load, Ci2 and wiring; the differential loop is
-* the ota and settle benches').
-* Start-up: the operating point at t = 0 leaves the sense capacitors with whatever charge it
-* finds (an arbitrary start, as at power-up); startup_cycles counts the cycles until the
-* output common mode at the end of p1 (22 ns into the cycle) stays within 5 mV of its final value.
-* Step: kn_cmfb's vcm input steps from 0.85 to 0.90 V at the start of cycle 16;
-* cmfb_settle_cycles counts the cycles from the step until the output common mode at the
-* end of p1 (22 ns into the cycle) stays within 0.5 mV (1 % of the step) of out_cm_final, its value at the end of
-* p1 in the last cycle (36 cycles in all). Time step 0.1 ns: at 0.25 ns the sampled common
-* mode jumped by 1.5..2 mV from cycle to cycle (numerical charge error), which read as slow
-* settling.
 .param T=50n
 Vdd vdd 0 {vdd}
 Iib vdd ibias 20u
@@ -24,7 +11,7 @@ XA vcmi vcmi outp outn cmc vbp vbpc vbnc vbn vdd 0 kn_ota
 XCM outp outn vcmr vbcm cmc p1 p1b p2 p2b vdd 0 kn_cmfb
 Clp outp 0 0.5p
 Cln outn 0 0.5p
-* the phases' other loads (kn_core, kn_dac, the other kn_cmfb): the architecture's estimates
+* other phase loads (estimate)
 Cp1 p1 0 0.15p
 Cp1b p1b 0 0.30p
 Cp1d p1d 0 0.20p

@@ -1,11 +1,4 @@
 kn_comparator bench: decision time, offset (binary search) and kickback
-* kn_comparator clocked by an ideal 20 MHz strobe (high 24 ns of each 50 ns cycle, as kn_clkgen's
-* strobe: rising at p1's fall, falling before p1's rise). Each input is A2's held output modelled
-* as 1 pF with 1 kOhm to its source (tau = 1 ns, settled well before the next strobe).
-* Cycles 0..12: binary search for the trip point (the input-referred offset): after decision k the
-* differential input steps by 32 mV / 2^k against the decision (13 steps, +-64 mV range, 8 uV).
-* Cycles 13..15: the trip point +1 mV, -1 mV, +1 mV (decision time of both signs, kickback),
-* so the 1 mV test holds under mismatch too. 16 cycles (800 ns).
 .param tck=50n cin=1p rin=1k
 Vdd vdd 0 {vdd}
 Vss vss 0 0

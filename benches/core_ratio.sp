@@ -1,6 +1,4 @@
 kilonotch core_ratio: the drawn core's effective Cd/Ci2, Cx/Ci2 and Cr/Ci1, by charge over clocked cycles
-* kn_core alone (extracted in the sign-off), phases from pulse sources, summing nodes held at vcmi by
-* sources whose charge is counted, outputs driven in turn; ratios and raw coupling printed
 .param T=50n dv=0.2 vcmv=0.9 vcmiv=0.6
 * charge to about 0.03 %: the default tolerances lose 0.2 % a transfer
 .options reltol=1e-5 chgtol=1e-17

@@ -1,11 +1,3 @@
-"""Raw couplings onto kilonotch's second summing node in the core that was simulated.
-
-Reads the kn_core subcircuit from $SIGNOFF_DIR/cells.spice (the extraction, where the
-sign-off simulates the layout) and prints each wiring capacitance between the pairs
-that move the notch (architecture, "Drawn core"), in fF, and whether any wiring
-capacitance was there at all (0 on the schematic).
-"""
-
 import os
 import sys
 from pathlib import Path

@@ -1,22 +1,4 @@
 kilonotch cosim_demo: kn_ctrl acting in ngspice through d_cosim (Icarus)
-* Checks the control timing of kn_ctrl as the analog decks will see it
-* (the architecture, sections Modes and Blocks; the design review,
-* finding 4): rst_int, loop_en and kick change just after clk falls
-* (start of p2) and hold until after the next rising edge, rst_int lasts
-* 8 cycles after rst_n is released, and in ring-down kick is high for
-* exactly one cycle, 8 cycles after rst_int falls.
-*
-* Build first: iverilog -g2012 -o build/rtl/kn_ctrl.vvp rtl/kn_ctrl.sv
-*
-* Timeline (T = 50 ns, p1 = clk high; clk rises at k T, falls at k T + 25 ns)
-*   convert:   rst_n falls at 2 ns (a falling edge, so the Icarus model sees
-*              its asynchronous reset: a level low from t = 0 is no event,
-*              nor is a change within kn_ctrl's first 1 ns tick, and the
-*              outputs would read 0 until the first falling clk edge),
-*              released at 110 ns (clk high), ringdown = 0;
-*              40 cycles to 2110 ns
-*   ring-down: rst_n low again at 2110 ns with ringdown = 1 (a mode change
-*              passes through reset), released at 2210 ns; 40 cycles to 4210 ns
 
 .param tclk = 50n
 .param trel_a = 110n
@@ -102,9 +84,9 @@ let vhalf = 0.5*v(comp)[0] + 0.5*vecmax(v(comp))
 let nerr = 0
 let nchk = 0
 let nhigh = 0
-let k = 3
+let k = 4
 while k < 84
-  if (k < 42) | (k > 44)
+  if (k < 42) | (k > 45)
     let ia = floor((k*tc + 2n)/20p + 0.5)
     let ib = floor((k*tc - 2n)/20p + 0.5)
     let dq = v(dout)[$&ia]

@@ -1,12 +1,3 @@
-* ctrl_cosim: kn_ctrl (rtl/kn_ctrl.sv) acting in an ngspice deck through d_cosim (Icarus).
-* Included by the decks that need the control logic; build first with `make rtl`
-* (iverilog -g2012 -o build/rtl/kn_ctrl.vvp rtl/kn_ctrl.sv).
-* adc_bridge thresholds at vdd/2; dac_bridge levels 0 and vdd with 50 ps edges
-* (XSPICE bridges and d_cosim default to 1 ns of delay: set here to 10 ps). Vector order
-* follows the module's ports: inputs [clk rst_n ringdown comp], outputs
-* [rst_int loop_en kick dout]. The decks drive rst_n low at 2 ns so that the
-* model sees its asynchronous reset as an event (kn_ctrl keeps time in 1 ns ticks, and
-* a change in the first tick is lost), and release it while clk is high.
 .subckt ctrl_cosim clk rst_n ringdown comp rst_int loop_en kick dout
 actl_in [clk rst_n ringdown comp] [d_clk d_rst_n d_ringdown d_comp] kn_ctrl_in
 .model kn_ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)

@@ -1,20 +1,9 @@
 kn_dac bench: every mode, plate settling, and control edges that land near the clock edges
-* kn_dac driven by kn_clkgen (its phases carry their switch loads, as in the clkgen bench), with
-* Cb0's bottom plates as loads (100 fF a side + 30 fF wiring; the top plate sits at a summing node,
-* modelled as ground). Ideal bench references vrefp 1.15 V, vrefn 0.65 V, vcm 0.90 V.
-* clk rises at 5 ns + 50 ns k (p1 of cycle k), falls at 30 ns + 50 ns k (p2 of cycle k).
-* Control (q, loop_en, kick) from ideal sources, 0.1 ns edges:
-*   changes 0.3 ns after clk falls (start of p2, while p1d is still closed: finding 4's race)
-*   cycle 1 idle; 2 convert q = 1; 3 convert q = 0; 4 kick; 5 idle;
-*   kick rises 3.5 ns after clk rises in cycle 6 (inside p1): cycle 6 stays idle, cycle 7 kicks;
-*   kick falls 3.5 ns after clk rises in cycle 7 (inside p1): cycle 7 still kicks, cycle 8 idle;
-*   loop_en = 1, q = 1 from 0.3 ns after clk falls in cycle 8: cycle 8 idle, cycle 9 convert q = 1.
-* 10 cycles (510 ns).
 .param tck=50n
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} 5n 0.1n 0.1n {tck/2-0.1n} {tck})
-* kn_clkgen times its gap and lags from the 20 uA bias reference: kn_bias's diode carries it
+* bias reference for kn_clkgen
 Iib vdd ibias 20u
 Xbias ibias vbp vbpc vbnc vbn vbcm vdd vss kn_bias
 Xck clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss ibias kn_clkgen

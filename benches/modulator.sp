@@ -1,12 +1,4 @@
 kilonotch modulator: the whole circuit converting a -6 dBFS tone 50 kHz above fs/4
-* kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus),
-* ringdown = 0: reset for 8 cycles, then convert. 32 + 256 cycles (design review,
-* finding 9): the post script (benches/modulator_post.py) takes dout once a cycle, drops
-* the first 32 cycles, recovers the tone from the next 256 by quadrature demodulation
-* and prints stf_err_db against the ideal signal transfer |STF| = 1, and v1_max and
-* v2_max, the largest differential states at the ends of the integrating phases.
-* power_mw is the transient average over the 256 cycles of the supply's power, the
-* 20 uA bench current included (it is drawn from the same supply).
 .include ../circuit/kn_modulator.spice
 .include ctrl_cosim.inc
 .include sources.inc
@@ -19,17 +11,14 @@ Xref vrefp vrefn vcm vcmi kn_refs
 Xin vinp vinn kn_indrv amp={amp} fin={fin}
 * 20 MHz, 50 % duty, through a clock buffer
 Xck clk kn_clkdrv per={T}
-* rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision
-* after start) and is released at 10 ns, clk high
+* reset pulse, released while clk is high
 Vrstn rst_n 0 PWL(0 {vdd} 2n {vdd} 2.05n 0 10n 0 10.05n {vdd})
 Vmode ringdown 0 0
 Xmod vdd 0 clk ibias vinp vinn vrefp vrefn vcm vcmi rst_int loop_en kick dout kn_modulator
 Xctrl clk rst_n ringdown dout rst_int loop_en kick bit ctrl_cosim
 .save v(vdd) v(clk) v(rst_int) v(loop_en) v(dout) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
 + v(xmod.sum1p) v(xmod.sum1n) v(xmod.sum2p) v(xmod.sum2n) i(Vdd)
-* KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against
-* 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set
-* their own steps
+* KLU, 0.5 ns step ceiling
 .options klu
 .control
 set num_threads=1

@@ -1,17 +1,3 @@
-"""Post script of the modulator bench: the tone recovered from the bit stream.
-
-Reads modulator.txt, which the deck wrote in $SIGNOFF_DIR (wrdata: time and value
-columns of clk, rst_int, dout, v1, v2, cm1, cm2). The comparator decides at the end of
-p1 and its SR latch holds the bit through the next p1, so dout is taken once a cycle,
-20 ns into each cycle (mid p1). The first 32 cycles (reset 8 and settling) are dropped;
-the next 256 are demodulated at the tone's frequency (kilonotch.measure, Hann window).
-Prints:
-  stf_err_db   20 log10(recovered / (amplitude x |STF|)), |STF| = 1 (STF = -z^-2)
-  v1_max, v2_max  largest |v1|, |v2| (V differential) at the ends of p1 over the 256 cycles
-  sum1_cm_v, sum2_cm_v  summing nodes' common mode one cycle after reset is let go
-Any failure to read or measure exits non-zero: no figure is printed for it.
-"""
-
 import os
 import sys
 from pathlib import Path

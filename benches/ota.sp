@@ -1,26 +1,4 @@
 kilonotch ota: gain and phase margin of A1 and A2 in their switched-capacitor loadings
-* kn_core, both kn_ota and kn_bias, phases held static (design review, finding 5):
-*   p1 loading: p1 = p1d = vdd, p2 = p2d = 0 (integrate); p2 loading: the other way (sample).
-* Each kn_cmfb is replaced by its continuous equivalent: the OTA's output common mode,
-* sensed without loading, drives cmc = vbcm + (out_cm - vcm) (an ideal error amplifier
-* referenced to vcm and vbcm; kn_cmfb's DC level shift, at its DC gain of 1), and kn_cmfb's
-* sense capacitors load the outputs. In the p2 loading its refresh capacitors do too.
-* Capacitor-only nodes: with the phases static only the four summing nodes touch nothing
-* but capacitors, gates and off switches (every other plate is switched to a source).
-* Each gets a DC path to a level that tracks its own output, vcmi + (out - vcm) -/+ vsw/2:
-* a DC copy of its integrating capacitor, which closes the OTA at DC (so the operating
-* point is defined, with offset too). The path is 1 GOhm, not the design review's 1 TOhm:
-* through 1 TOhm the leakage into each summing node (input-pair gate, off switches: about
-* 0.2 pA) held it near 0.83 V instead of 0.60 V, and the input pair's tail at 0.14 V
-* (ss_cold). 1 GOhm leaves about 0.2 mV and is still open where it matters: Ci's impedance
-* is 4 kOhm at crossover (100..270 MHz), and gain_db is read at the OTA's own pins, so the
-* path does not enter it. vsw sets the outputs' differential DC level: gain_db is the worst
-* of vsw = 0, +0.5 V and -0.5 V (the note lines give each and the level reached).
-* The loop is broken by a differential Tian probe at each OTA input (a 0 V source in series
-* and a current injected on the core's side). Both loops are broken at once: in each
-* loading the other integrator's capacitors are switched to vcm or vcmi, so the loops do
-* not couple. T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection); pm = 180
-* + phase of T where |T| = 1. gain_db = OTA's outp-outn over inp-inn at 10 Hz.
 .include ../circuit/kn_core.spice
 Vdd vdd 0 {vdd}
 Iib vdd ibias 20u
@@ -62,8 +40,7 @@ Iz2n 0 sum2p dc 0 ac 0
 * continuous equivalent of kn_cmfb, each OTA
 Bcm1 cmc1 0 v = v(vbcm) + (v(out1p)+v(out1n))/2 - v(vcm)
 Bcm2 cmc2 0 v = v(vbcm) + (v(out2p)+v(out2n))/2 - v(vcm)
-* kn_cmfb's sense capacitors (one 50 fF unit a side) and its refresh capacitors (two units a
-* side), which touch the outputs only on p2 (set to 1e-21 F for the p1 loading)
+* kn_cmfb's sense and refresh capacitors
 Cs1p out1p cmc1 50f
 Cs1n out1n cmc1 50f
 Cs2p out2p cmc2 50f
@@ -181,6 +158,8 @@ foreach sv 1 0
   let m2 = db(t2)
   let ph1 = 180/pi*cph(t1)
   let ph2 = 180/pi*cph(t2)
+* loop gain for the datasheet
+  wrdata loop_{$ph}.txt m1 ph1 m2 ph2
   meas ac fc1 when m1=0 fall=1
   meas ac fc2 when m2=0 fall=1
   meas ac pa1 find ph1 at=fc1

@@ -1,22 +1,3 @@
-"""Post script of the ringdown bench: fits the opened resonator's pole.
-
-Reads ringdown.txt, which the deck wrote in $SIGNOFF_DIR (wrdata: for each vector a
-time column and a value column: clk, rst_int, kick, v1, v2, cm1, cm2), samples the
-states once a cycle at the end of p1 (3 ns before clk falls, when the integrators
-have settled and before the p2 switches close), and prints:
-  notch_err_pct   pole angle against fs/4, % of fs/4 (fit from the kick + 4 cycles on)
-  pole_radius     pole radius
-  kick_ratio      the kick's step in v1 against -(Cb0/Ci1)(vrefp - vrefn) = -0.125 V; the
-                  step is v1's change in the kick's cycle less what the loop equation
-                  gives without the kick, r v2 + e (r = 1), where e is A1's own drift a
-                  cycle (its offset), the mean of v1[n+1] - v1[n] - r v2[n] over the
-                  cycles between reset and the kick
-  kick_cycle      the cycle whose p1 took the kick (kn_ctrl: 16)
-  sum1_cm_v, sum2_cm_v  summing nodes' common mode one cycle after reset is let go
-                  (design review, finding 6: they should sit near vcmi = 0.6 V)
-Any failure to read or fit exits non-zero: no figure is printed for it.
-"""
-
 import os
 import sys
 from pathlib import Path

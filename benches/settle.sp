@@ -1,13 +1,4 @@
 kilonotch settle: A2 settling in its integrating phase, 0.5 V differential output step
-* kn_core, kn_ota + kn_cmfb (switched, as transistors) as A2, kn_bias, kn_clkgen from a
-* 20 MHz clk; out1 from ideal sources, sum1 held at vcmi (an ideal A1). A second kn_cmfb on
-* out1 gives the phases their A1 load; the comparator's input is a 10 fF estimate a side.
-* Cycles 0..2 reset (rst_int passes kn_rstlatch during p2 of cycle 2). In cycle 3's
-* p1 out1 steps to -0.25 V differential; Cx samples it on p2 of cycle 3 and A2 integrates
-* it on p1 of cycle 4: v2 = out2p - out2n steps by x v1 = -2 x -0.25 = +0.5 V.
-* settle_ns: from p1's rising edge (50 %) in cycle 4 to the last time v2 is more than 0.1 %
-* of the step (0.5 mV) from its value at the end of p1 (0.2 ns before p1 falls).
-* Length: 4.6 cycles.
 .include ../circuit/kn_core.spice
 .include ../circuit/kn_rstlatch.spice
 .include sources.inc
@@ -35,11 +26,10 @@ Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out
 XA2 sum2n sum2p out2p out2n cmc2 vbp vbpc vbnc vbn vdd 0 kn_ota
 XCM2 out2p out2n vcm vbcm cmc2 p1 p1b p2 p2b vdd 0 kn_cmfb
 XCM1 out1p out1n vcm vbcm cmc1 p1 p1b p2 p2b vdd 0 kn_cmfb
-* DC paths for the operating point at t = 0 only (1 GOhm x 0.4 pF = 0.4 ms, open over the run)
+* DC paths, open over the run
 Rcm2 cmc2 vbcm 1e9
 Rcm1 cmc1 vbcm 1e9
-* start with A2's outputs at vcm, so that its sense capacitors hold vcm - vbcm (kn_cmfb's
-* own start-up from an arbitrary charge is the cmfb bench's)
+* A2's outputs start at vcm
 .ic v(out2p)=0.9 v(out2n)=0.9
 Ccmpp out2p 0 10f
 Ccmpn out2n 0 10f

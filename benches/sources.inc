@@ -1,4 +1,3 @@
-* sources: kilonotch's surroundings in the whole-modulator decks (design review, finding 11)
 
 * input driver: the IF stage's output resistance a side
 .subckt kn_indrv vinp vinn params: amp=0 fin=5.05e6

@@ -1,14 +1,4 @@
 kilonotch switches: on-resistance of kn_core's transmission gates at their signal levels
-* The project's own row (design review, finding 3): Ron <= 1 kOhm at each switch's level,
-* at ss_cold and ss_hot. Phases are held static; each measurement forces 5 mV across a
-* path at a level L and reads the current. Paths, per the core's wiring:
-*   vinp: Ca0's two left-plate gates in series (vin on p2d, vcm on p1d)  -> Ron = R/2
-*   out1p: Cx's (side n) two left-plate gates in series                  -> Ron = R/2
-*   out2p: Cr's pair (side p) in parallel with Cd's pair (side n)        -> Ron = R
-*   sum1p, sum2p: top-plate gates p1 and p2 in series, to vcmi           -> Ron = R/2
-*   reset: sum1p to vcmi, and out1p to out1n, one gate each              -> Ron = R
-* Levels: 0.65, 0.90 and 1.15 V for the gates on signals and vcm (the references' span,
-* which also covers vcm +- 0.25 V of each output); 0.55, 0.60 and 0.65 V at the summing nodes.
 .param L=0.9 dv=5m ph1=0 ph1d=1 ph2=1 ph2d=1 rst=0 fin=1 fo1=1 fo2=1 fs=0 fo2lev=0
 * phases and reset are at vdd or 0 as the parameters say
 Vdd vdd 0 {vdd}

@@ -1,81 +1,47 @@
-* kn_clkgen: non-overlapping two-phase clock generator (cross-coupled NOR) from the 20 MHz clk,
-* its two delays timed by currents mirrored from the 20 uA bias reference (kn_bias's ibias net).
-* Ports: clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss ibias. ibias is the net of the 20 uA
-* reference into kn_bias (the gate of its diode XMR, 5.333/1 nf=2); kn_clkgen loads it with the
-* gates of XQ1a-d, four copies of XMR, and nothing else.
-* p1 = clk high, p2 = clk low. Phase k: x_k = NOR(clk sense, p_other_d) -> gap stage -> a_k ->
-* drivers of p_k and p_kb; a_k -> phase-delay stage -> ad_k -> drivers of p_kd and p_kdb. The NOR's
-* feedback is the other phase's delayed output net itself, so a phase starts only after the other
-* phase's delayed copy has fallen. Smallest non-overlap (p_other_d falling to p_k rising) = NOR +
-* gap stage + drivers = g; largest (p_other falling to p_kd rising) = g + both phase lags.
-* Each delay is mostly a ramp, t = C dV / I, I a copy of the reference, C inverted gates
-* (docs/failures.md: loaded inverter chains spread too much over the corners).
-* Gap stage: when x_k rises, 40 uA ramps y_k down from vdd; a 3/0.15 nfet loaded by 60 uA senses
-* it, so k_k rises when y_k falls below that nfet's VGS, lowest where the devices are fast: the
-* ramp is longest there and offsets the faster NOR and drivers.
-* Phase-delay stage: a current-starved inverter (48 uA down, 60 uA up) into two 0.8/1 gates,
-* restored by an inverter whose pfet is pfet_01v8_lvt (a plain pfet turned on far below mid-rail
-* at ss, 1.71 V, -40 C, which stretched that corner's lags).
-* Local bias: ibias -> XQ1a-d (80 uA) -> pfet diode nbp (XQ2a-d) -> XQ3a-b (40 uA) -> nfet diode
-* nbn (XQ4a-b), both decoupled, so the switching stages kick these local nodes, not the reference.
-* With no reference current no phase starts (by construction; not simulated).
-* Each true phase is TG + 2 inverters from a_k, its complement 3 inverters, so the two cross
-* mid-rail together (a TG's n and p gates move together).
-* strobe = NOR(a1, ckd) + 4 stages: rises just after p1 falls (the comparator samples A2's output
-* at the end of the integrate phase, before p2's switches close) and falls well before p1 rises.
-* Final drivers (n/p in um, L 0.15): p1/p2 16/32, p1b/p2b 28/56, p1d/p2d 16/48, p1db/p2db 40/80,
-* for 10-90 % edges <= 0.2 ns into the bench's loads (kn_core, kn_dac, kn_cmfb, wiring estimate).
-* Figures: benches/clkgen.sp, schematic, every corner at -40 and 85 C (signoff sim
-* signoff/kilonotch.toml clkgen --corner C --samples 0, 2026-12-22 00:01 UTC): non-overlap
-* 0.937..1.012 ns, largest 1.700..1.815 ns, lags 0.357..0.420 ns, edges <= 0.097 ns, each phase
-* and its complement cross mid-rail within 0.037 ns, strobe rises 0.088..0.134 ns after p1 falls
-* and falls 1.45..1.62 ns before p1 rises, 0.50..0.65 mW. 10 fixed-seed mismatch samples
-* (--samples 10, 2026-12-22 00:02 UTC): largest at ss -40 C 1.766..1.858 ns (sigma 28 ps),
-* smallest at ff -40 C 0.895..0.949 ns (sigma 18 ps).
 .subckt kn_clkgen clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss ibias
 XI0n ckb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clk input
 XI0p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI1n ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1p ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- local bias from the ibias net ----
-XQ1a nbp ibias vss vss sky130_fd_pr__nfet_01v8 w=5.333 l=1 nf=2 ad=1.5466 as=1.5466 pd=11.246 ps=11.246  $ copy of kn_bias's XMR (same W, L, nf), four of them (80 uA): their mismatch averages
+* local bias
+XQ1a nbp ibias vss vss sky130_fd_pr__nfet_01v8 w=5.333 l=1 nf=2 ad=1.5466 as=1.5466 pd=11.246 ps=11.246  $ four copies of kn_bias's XMR, 80 uA
 XQ1b nbp ibias vss vss sky130_fd_pr__nfet_01v8 w=5.333 l=1 nf=2 ad=1.5466 as=1.5466 pd=11.246 ps=11.246
 XQ1c nbp ibias vss vss sky130_fd_pr__nfet_01v8 w=5.333 l=1 nf=2 ad=1.5466 as=1.5466 pd=11.246 ps=11.246
 XQ1d nbp ibias vss vss sky130_fd_pr__nfet_01v8 w=5.333 l=1 nf=2 ad=1.5466 as=1.5466 pd=11.246 ps=11.246
-XQ2a nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ local pfet diode nbp: 4 x 20 uA, 2.5 uA/um at L=1 (the unit of every pfet source here)
+XQ2a nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pfet diode nbp, 2.5 uA/um
 XQ2b nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ2c nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ2d nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ3a nbn nbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 x 20 uA into XQ4a-b
+XQ3a nbn nbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA into nbn
 XQ3b nbn nbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ4a nbn nbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ local nfet diode nbn: 2 x 20 uA, 5 uA/um at L=1 (the unit of every nfet source here)
+XQ4a nbn nbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ nfet diode nbn, 5 uA/um
 XQ4b nbn nbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQ5 vdd nbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ ~0.2 pF of gate: holds nbp against the stages' kick
-XQ6 vss nbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ ~0.2 pF of gate on nbn
-* ---- phase 1: NOR of ckb and p2d, gap stage (x1 -> y1 -> k1 -> h1 -> a1), phase-delay stage (a1 -> z1 -> ad1) ----
-XNOR1na x1 ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR: series pfets 4/0.15 so the rising (phase-start) edge is ~0.1 ns
+XQ5 vdd nbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ nbp decoupling, 0.2 pF
+XQ6 vss nbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ nbn decoupling, 0.2 pF
+* phase 1
+XNOR1na x1 ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR; 4/0.15 series pfets for a fast start
 XNOR1nb x1 p2d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOR1pa NOR1_m ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNOR1pb x1 p2d NOR1_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG1p y1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gap stage: resets y high at once when x falls (the phase end is not timed here)
+XG1p y1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gap stage reset
 XG1n y1 x1 g1m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
-XG1s g1m nbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA (2 nbn units): ramps y down from vdd once x rises
-XG1c vss y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ timing capacitance, sets g: inverted gate (Cox -4 % at ss, +4 % at ff)
-XK1n k1 y1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sensor: k rises once y is below its VGS at 60 uA (lower at ff: a longer ramp there)
-XK1p k1 nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA load (3 nbp units): k rises fast, H's threshold counts little
-XH1n h1 k1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ buffer, 2/0.15: threshold mismatch
+XG1s g1m nbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA ramp
+XG1c vss y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gap timing capacitance
+XK1n k1 y1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ramp sensor
+XK1p k1 nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA load
+XH1n h1 k1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ buffer; 2/0.15 for matching
 XH1p h1 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR1n a1 h1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ buffer: a drives ~20 um of gates (fan-out ~2)
+XR1n a1 h1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ buffer, fan-out 2
 XR1p a1 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD1ps d1p nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA (3 nbp units): z rises, the lag of p_kd falling
+XD1ps d1p nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA: lag of p_kd falling
 XD1pw z1 a1 d1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch
 XD1nw z1 a1 d1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
-XD1ns d1n nbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ 48 uA (2.4 nbn units): z falls, the lag of p_kd rising
-XD1cn vss z1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ timing capacitance, inverted while z is high
-XD1cp vdd z1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ timing capacitance, inverted while z is low
-XE1n ad1 z1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restoring inverter: its switching point sets the rest of the lag
-XE1p ad1 z1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt: on near mid-rail at ss -40 C too
-XTp1n p1_t vdd a1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on TG: the delay of one inverter
+XD1ns d1n nbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ 48 uA: lag of p_kd rising
+XD1cn vss z1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ lag capacitance
+XD1cp vdd z1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ lag capacitance
+XE1n ad1 z1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restoring inverter
+XE1p ad1 z1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt: on near mid-rail at ss -40 C
+XTp1n p1_t vdd a1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on TG, one inverter's delay
 XTp1p p1_t vss a1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBp1bn p1_v p1_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ taper x4
 XBp1bp p1_v p1_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -87,7 +53,7 @@ XCp1bn p1_x p1_w vss vss sky130_fd_pr__nfet_01v8 w=9.33 l=0.15 ad=2.7057 as=2.70
 XCp1bp p1_x p1_w vdd vdd sky130_fd_pr__pfet_01v8 w=18.67 l=0.15 ad=5.4143 as=5.4143 pd=37.92 ps=37.92
 XCp1cn p1b p1_x vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ final driver of p1b
 XCp1cp p1b p1_x vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XTp1dn p1d_t vdd ad1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on TG: the delay of one inverter
+XTp1dn p1d_t vdd ad1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on TG, one inverter's delay
 XTp1dp p1d_t vss ad1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBp1dbn p1d_v p1d_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ taper x4
 XBp1dbp p1d_v p1d_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -99,30 +65,30 @@ XCp1dbn p1d_x p1d_w vss vss sky130_fd_pr__nfet_01v8 w=13.33 l=0.15 ad=3.8657 as=
 XCp1dbp p1d_x p1d_w vdd vdd sky130_fd_pr__pfet_01v8 w=26.67 l=0.15 ad=7.7343 as=7.7343 pd=53.92 ps=53.92
 XCp1dcn p1db p1d_x vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ final driver of p1db
 XCp1dcp p1db p1d_x vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* ---- phase 2: NOR of ckd and p1d, gap stage (x2 -> y2 -> k2 -> h2 -> a2), phase-delay stage (a2 -> z2 -> ad2) ----
-XNOR2na x2 ckd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR: series pfets 4/0.15 so the rising (phase-start) edge is ~0.1 ns
+* phase 2
+XNOR2na x2 ckd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR; 4/0.15 series pfets for a fast start
 XNOR2nb x2 p1d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOR2pa NOR2_m ckd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNOR2pb x2 p1d NOR2_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG2p y2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gap stage: resets y high at once when x falls (the phase end is not timed here)
+XG2p y2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gap stage reset
 XG2n y2 x2 g2m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
-XG2s g2m nbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA (2 nbn units): ramps y down from vdd once x rises
-XG2c vss y2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ timing capacitance, sets g: inverted gate (Cox -4 % at ss, +4 % at ff)
-XK2n k2 y2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sensor: k rises once y is below its VGS at 60 uA (lower at ff: a longer ramp there)
-XK2p k2 nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA load (3 nbp units): k rises fast, H's threshold counts little
-XH2n h2 k2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ buffer, 2/0.15: threshold mismatch
+XG2s g2m nbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA ramp
+XG2c vss y2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gap timing capacitance
+XK2n k2 y2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ramp sensor
+XK2p k2 nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA load
+XH2n h2 k2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ buffer; 2/0.15 for matching
 XH2p h2 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2n a2 h2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ buffer: a drives ~20 um of gates (fan-out ~2)
+XR2n a2 h2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ buffer, fan-out 2
 XR2p a2 h2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD2ps d2p nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA (3 nbp units): z rises, the lag of p_kd falling
+XD2ps d2p nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA: lag of p_kd falling
 XD2pw z2 a2 d2p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch
 XD2nw z2 a2 d2n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
-XD2ns d2n nbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ 48 uA (2.4 nbn units): z falls, the lag of p_kd rising
-XD2cn vss z2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ timing capacitance, inverted while z is high
-XD2cp vdd z2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ timing capacitance, inverted while z is low
-XE2n ad2 z2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restoring inverter: its switching point sets the rest of the lag
-XE2p ad2 z2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt: on near mid-rail at ss -40 C too
-XTp2n p2_t vdd a2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on TG: the delay of one inverter
+XD2ns d2n nbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ 48 uA: lag of p_kd rising
+XD2cn vss z2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ lag capacitance
+XD2cp vdd z2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ lag capacitance
+XE2n ad2 z2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restoring inverter
+XE2p ad2 z2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ lvt: on near mid-rail at ss -40 C
+XTp2n p2_t vdd a2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on TG, one inverter's delay
 XTp2p p2_t vss a2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBp2bn p2_v p2_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ taper x4
 XBp2bp p2_v p2_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -134,7 +100,7 @@ XCp2bn p2_x p2_w vss vss sky130_fd_pr__nfet_01v8 w=9.33 l=0.15 ad=2.7057 as=2.70
 XCp2bp p2_x p2_w vdd vdd sky130_fd_pr__pfet_01v8 w=18.67 l=0.15 ad=5.4143 as=5.4143 pd=37.92 ps=37.92
 XCp2cn p2b p2_x vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ final driver of p2b
 XCp2cp p2b p2_x vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XTp2dn p2d_t vdd ad2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on TG: the delay of one inverter
+XTp2dn p2d_t vdd ad2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on TG, one inverter's delay
 XTp2dp p2d_t vss ad2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBp2dbn p2d_v p2d_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ taper x4
 XBp2dbp p2d_v p2d_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,17 +1,5 @@
-* kn_dac: one-bit feedback DAC on the bottom plates of Cb0 (100 fF a side + ~30 fF wiring).
-* On p2d both plates go to vcm. On p1d: loop_en = 1: dacp = vrefp, dacn = vrefn when q = 1,
-* swapped when q = 0; loop_en = 0 and kick = 1: dacp = vrefp, dacn = vrefn; else both stay at vcm.
-* q, loop_en and kick pass through latches transparent only while p2 is high, so no edge of
-* theirs reaches the switches during p1 or p1d (design review, finding 4); q is latched too, since
-* the next decision starts at p1's fall, while p1d is still closed.
-* Figures (benches/dac.sp with kn_clkgen, signoff run 2026-12-21 19:23 UTC): plates within 0.1 % 0.63 ns after p1d rises at tt,
-* 0.80 ns at ss_hot (1 ns allowed); every mode right to 1 mV at tt, ss_cold, ss_hot, ff_hot.
-* Gate drivers: single gates straight from the phases (p1d/p1db, p2d/p2db), so a switch's n and
-* p gates move within one gate delay of each other and the plates follow p1d by ~0.1 ns.
 .subckt kn_dac q loop_en kick p1d p1db p2 p2b p2d p2db vrefp vrefn vcm dacp dacn vdd vss
-* ---- p2-transparent latch (le): D = loop_en, Q = le, QB = leb ----
-* TG in (on while p2 = 1), two inverters, TG feedback (on while p2 = 0). Q follows D during
-* p2 and holds through p1, p1d. All 1/0.15 n, 2/0.15 p: it drives two gate loads.
+* loop_en: p2-transparent latch
 XLle1n le_m p2 loop_en vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input TG
 XLle1p le_m p2b loop_en vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLle2n leb le_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ forward inverter: QB
@@ -20,10 +8,7 @@ XLle3n le leb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XLle3p le leb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLle4n le_m p2b le vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ feedback TG
 XLle4p le_m p2 le vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- end of latch (le) ----
-* ---- p2-transparent latch (k): D = kick, Q = k, QB = kb ----
-* TG in (on while p2 = 1), two inverters, TG feedback (on while p2 = 0). Q follows D during
-* p2 and holds through p1, p1d. All 1/0.15 n, 2/0.15 p: it drives two gate loads.
+* kick: p2-transparent latch
 XLk1n k_m p2 kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input TG
 XLk1p k_m p2b kick vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLk2n kb k_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ forward inverter: QB
@@ -32,10 +17,7 @@ XLk3n k kb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XLk3p k kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLk4n k_m p2b k vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ feedback TG
 XLk4p k_m p2 k vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- end of latch (k) ----
-* ---- p2-transparent latch (q): D = q, Q = ql, QB = qlb ----
-* TG in (on while p2 = 1), two inverters, TG feedback (on while p2 = 0). Q follows D during
-* p2 and holds through p1, p1d. All 1/0.15 n, 2/0.15 p: it drives two gate loads.
+* q: p2-transparent latch
 XLq1n q_m p2 q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input TG
 XLq1p q_m p2b q vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLq2n qlb q_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ forward inverter: QB
@@ -44,9 +26,8 @@ XLq3n ql qlb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XLq3p ql qlb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLq4n q_m p2b ql vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ feedback TG
 XLq4p q_m p2 ql vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- end of latch (q) ----
-* ---- selection, from latched signals only (static through p1d) ----
-* X = le ? q : k   (plates to +ref: dacp = vrefp, dacn = vrefn)
+* selection, latched signals only
+* X = le ? q : k, plates to +ref
 XGXna xb le GX_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ xb = !(le&q | !le&k)
 XGXnb GX_x ql vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGXnc xb leb GX_z vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,23 +38,21 @@ XGXpc xb leb GX_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XGXpd xb k GX_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGXin x xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGXip x xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Y = le & !q      (plates to -ref: dacp = vrefn, dacn = vrefp)
+* Y = le & !q, plates to -ref
 XGYpa yb le vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ yb = !(le & !q)
 XGYpb yb qlb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGYna yb le GY_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGYnb GY_m qlb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGYin y yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGYip y yb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Z = !le & !k     (idle: plates stay at vcm through p1d)
+* Z = !le & !k, plates idle at vcm
 XGZna z le vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ z = !(le | k)
 XGZnb z k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGZpa GZ_m le vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGZpb z k GZ_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGZin zb z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGZip zb z vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- switch drives: one gate from the phases, so each switch's n and p gates move together ----
-* A (refs straight) = p1d & X; B (refs swapped) = p1d & Y; C (vcm) = p2d | p1d & Z.
-* Each drives the n gates (2 x 8/0.15, ~30 fF) or p gates (2 x 16/0.35, ~90 fF) of two switches.
+* switch drives, one gate from the phases
 XDAna sa p1db vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sa = p1d & X
 XDAnb sa xb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDApa DA_m p1db vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -102,7 +81,7 @@ XDCbnc scb p2d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 XDCbpa DCb_m p1d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDCbpb DCb_m z vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDCbpc scb p2d DCb_m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ---- switches: transmission gates of nfet_01v8_lvt 8/0.15 and pfet_01v8_lvt 16/0.35 ----
+* switches, lvt TGs 8/0.15 and 16/0.35
 XSPAn dacp sa vrefp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ dacp to vrefp (A)
 XSPAp dacp sab vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XSNAn dacn sa vrefn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ dacn to vrefn (A)

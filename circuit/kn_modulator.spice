@@ -1,12 +1,3 @@
-* kn_modulator: kilonotch, the whole second-order bandpass delta-sigma modulator.
-* Top level, included by the decks and not listed as a cell (its leaves are).
-* Pins: vdd vss clk ibias vinp vinn vrefp vrefn vcm vcmi rst_int loop_en kick dout
-* rst_int, loop_en and kick come from kn_ctrl (rtl/kn_ctrl.sv), launched on the falling
-* clk edge; kn_core and kn_dac take them through latches transparent only during p2.
-* dout is the comparator's held decision q: 1 when out2p > out2n at the end of p1.
-*
-* A1 and A2 are kn_ota + kn_cmfb. The core's summing node sum1p carries Ci1 to out1p,
-* so A1 is wired inp = sum1n, inn = sum1p for negative feedback (the same for A2).
 .subckt kn_modulator vdd vss clk ibias vinp vinn vrefp vrefn vcm vcmi rst_int loop_en kick dout
 Xclk clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss ibias kn_clkgen
 Xbias ibias vbp vbpc vbnc vbn vbcm vdd vss kn_bias

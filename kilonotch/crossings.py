@@ -1,10 +1,3 @@
-"""Each block's shortest bench at the crossings of the specification's ranges.
-
-Writes build/crossings/kilonotch_crossings.toml from signoff/kilonotch.toml and its
-limits, with the crossing corners in place of the sign-off's, runs it with
-`signoff run --only spec`, and prints the spec table. Outside CI (`make crossings`).
-"""
-
 import json
 import subprocess
 import sys

@@ -1,18 +1,3 @@
-"""Measurement code of kilonotch: ring-down fit, quadrature demodulation,
-SNDR and IM3 (numpy only).
-
-Conventions
------------
-* One sample a clock cycle; frequencies are given as f/fs (cycles a sample).
-* Bit streams are +-1 in full-scale units: y = +-1 is the DAC's +-0.5 V
-  differential, and a 0 dBFS tone is a sine of amplitude 1 (0.5 V diff).
-  Any finite real sequence is accepted (model outputs, synthetic tests).
-* The band is fs/4 +- band_hz (200 kHz channel: band_hz = 100 kHz at
-  fs = 20 MHz).
-* Bad input raises ValueError with a message that says what is wrong; no
-  function returns a number for input it cannot measure.
-"""
-
 from typing import NamedTuple
 
 import numpy as np

@@ -1,14 +1,3 @@
-"""gm/ID and delay tables for the SKY130 1.8 V devices used in kilonotch.
-
-One ngspice batch run a corner holds every device and length below, each a
-single finger of width W_UM, gate swept with |VDS| = 0.9 V and VSB = 0. The
-operating-point quantities come from the BSIM4 instances of the kit's models.
-Output: build/tables/<device>_<corner>.csv with columns
-    L_um, VGS_V, gm_id_per_V, id_w_uA_per_um, gm_gds, fT_GHz, cgg_gm_ps
-(VGS is |VGS| for the pfets; cgg_gm_ps = Cgg/gm, the delay figure).
-
-Run from the project root:  python3 -m kilonotch.tables
-"""
 import os
 import subprocess
 import sys

@@ -1,11 +1,3 @@
-"""Reading the transient records that the ringdown and modulator decks write.
-
-A deck's `wrdata FILE v(a) v(b) ...` writes, for each vector, a time column and a value
-column. The states are read once a clock cycle at a fixed time within the cycle
-(T = 50 ns, cycle n starts near n T; the clock buffer of benches/sources.inc delays clk by
-0.7 to 0.9 ns, well inside the sampling offsets).
-"""
-
 import numpy as np
 
 T = 50e-9   # clock period, s

@@ -1,5 +1,3 @@
-"""Draws kn_core: the MIM unit array of both integrators, its dummy ring and the 30 switches."""
-
 import math
 import os
 import subprocess

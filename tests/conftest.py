@@ -1,5 +1,3 @@
-"""Make the project's Python package importable wherever pytest is started."""
-
 import os
 import sys
 

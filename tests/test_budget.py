@@ -1,5 +1,3 @@
-"""Known answers of kilonotch/budget.py."""
-
 import numpy as np
 import pytest
 

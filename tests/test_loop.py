@@ -1,20 +1,3 @@
-"""Tests of the ideal Forward-Euler loop (the design review, finding 1).
-
-Figures found with kilonotch/loop.py (65536 cycles, tones at 11 frequencies
-across fs/4 +- 100 kHz and 16 phases each):
-
-    level     max |v1|     max |v2|
-    0 dBFS    0.4295 V     0.5000 V
-    -3 dBFS   0.3771 V     0.4270 V
-    -6 dBFS   0.3398 V     0.3750 V
-
-|v2| <= 0.25 (1 + A) V holds exactly (kilonotch/loop.py shows why), so the
-architecture's |v2| <= 0.50 V holds up to 0 dBFS. Its |v1| <= 0.38 V holds
-only up to about -3 dBFS: at 0 dBFS the loop reaches 0.43 V. That figure is
-recorded here as an expected failure of the architecture's bound (and
-reported to the lead), not loosened.
-"""
-
 import numpy as np
 import pytest
 

@@ -1,6 +1,3 @@
-"""Tests of kilonotch/measure.py on synthetic inputs of known answer
-(tests/cases/, written by tests/cases/make_cases.py)."""
-
 import os
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""kilonotch.waves on small records written here, in the wrdata layout of the decks."""
-
 import numpy as np
 import pytest
 

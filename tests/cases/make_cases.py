@@ -1,23 +1,3 @@
-"""Write the synthetic test inputs of known answer in tests/cases/.
-
-    cd <project root> && python3 tests/cases/make_cases.py
-
-Fixed seeds; the files are committed and tests/test_measure.py reads them.
-Each file starts with a line saying it is generated here.
-
-ringdown.csv     damped rings x[n] = c + A r^n cos(theta n + phi) + noise,
-                 60 samples each (the ring-down bench fits cycles 20..79)
-loop_demod.txt   the ideal loop's bit streams (kilonotch/loop.py) of a
-                 -6 dBFS tone at 5.05 MHz (fs 20 MHz), 288 cycles, 8 phases
-loop_sndr.txt    the ideal loop's bit stream of a -6 dBFS tone on FFT bin
-                 16547 of 65536 (5.0496 MHz), after 64 cycles discarded,
-                 packed as hex
-spurs.csv        a tone and two in-band spurs on FFT bins, plus an
-                 out-of-band tone, 1024 samples: SNDR in closed form
-cubic.csv        two -12 dBFS tones through y = x + c3 x^3, 2048 samples:
-                 IM3 = 20 log10(0.75 c3 A^3) dBFS in closed form
-"""
-
 import os
 import sys
 

@@ -1,0 +1,56 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from kilonotch import modelparams
+
+CASE = Path(__file__).parent / "cases" / "modelparams_figures.json"
+
+
+@pytest.fixture
+def figures():
+    return json.loads(CASE.read_text())
+
+
+def test_ratios_gains_settling_offset(figures):
+    p = modelparams.params(figures, 85.0)
+    # Ca0/Cr = Cb0/Cr = 2/8 of the unit map, times the measured Cr/Ci1
+    assert p["ca1"] == pytest.approx(0.25 * 0.996)
+    assert p["cb1"] == pytest.approx(0.25 * 0.996)
+    assert (p["cr1"], p["cx2"], p["cd2"]) == (0.996, 2.002, 1.998)
+    assert (p["cp1"], p["cp2"], p["vclip"]) == (1.4, 1.3, 1.7)
+    # the worse of A1 and A2 at each level
+    assert [p[f"ga{k}"] for k in range(5)] == [68.5, 68.8, 68.0, 66.1, 59.0]
+    assert [p[f"gsw{k}"] for k in range(5)] == [0.0, 0.2, 0.4, 0.6, 0.8]
+    # 0.1 % at 10 ns, single pole: 20 ns leaves 0.1 % squared
+    assert p["es1"] == p["es2"] == pytest.approx(1e-6)
+    # trips at v2 = +2 mV: comp = (v2 - 0.002 > 0)
+    assert p["vos"] == pytest.approx(-0.002)
+
+
+def test_noise_by_hand(figures):
+    n = modelparams.noise(figures, 85.0)
+    # kT/C on v1: 4 kT (Ca0 + Cb0 + Cr + top1 30 fF) / Ci1^2 at 358.15 K,
+    # 4 x 4.94479e-21 x 894e-15 / (576e-15)^2 = 5.3297e-8 V^2
+    assert n["sn1_ktc"] == pytest.approx(230.861e-6, rel=1e-4)
+    # on v2: Cx + Cd + top2 50 fF = 2354 fF
+    assert n["sn2_ktc"] == pytest.approx(374.615e-6, rel=1e-4)
+    # the one OTA term, 100 uV on v1, comes back as it went in
+    assert n["sn1_ota"] == pytest.approx(100e-6)
+    assert n["sn2_ota"] == 0.0
+    assert n["sn1"] == pytest.approx(math.hypot(230.861e-6, 100e-6), rel=1e-4)
+    # 100 uV on v1 is 400 uV at the input (Ci1/Ca0 = 4); 0.02 of it in band, against 0.125 V^2
+    assert n["noise_ota_dbfs"] == pytest.approx(-75.918, abs=1e-3)
+    total = 10 ** (n["noise_ktc_dbfs"] / 10) + 10 ** (n["noise_ota_dbfs"] / 10)
+    assert n["noise_dbfs"] == pytest.approx(10 * math.log10(total))
+
+
+def test_missing_or_bad_figure_fails(figures):
+    del figures["ota_swing.cp2"]
+    with pytest.raises(KeyError):
+        modelparams.params(figures, 27.0)
+    figures["ota_swing.cp2"] = float("nan")
+    with pytest.raises(ValueError):
+        modelparams.params(figures, 27.0)

@@ -1,0 +1,69 @@
+## Benches
+
+What each deck does and why, moved here from the decks' heads. Figures are judged by
+the sign-off (signoff/kilonotch.toml names each bench's rows).
+
+### clkgen.sp
+
+kn_clkgen from a 20 MHz 50 % clk into the gates it drives in kn_core, kn_dac, both kn_cmfb and kn_rstlatch, plus an estimate of the phase wiring. Temperature and supply are signoff's (the row runs at temp = -40 and 85 C too). Length: 4 clock cycles (200 ns); figures from clk's fall at 130 ns and its rise at 155 ns. Mid-rail crossings for timing, 10-90 % for edges. Non-overlap: every falling early/delayed phase of one against every rising early/delayed phase of the other, both transitions. the 20 uA reference into kn_bias, whose ibias net kn_clkgen mirrors; fed from their own supply so that power_uw stays kn_clkgen's. Loads: gate charge over a full swing / vdd, tt 27 C, each block's netlist with its nets at their levels and one phase group stepped at a time (ngspice charge run, 2026-12-21 22:27 UTC; 0.82..1.18x of it from ss -40 C to ff 85 C), + phase wiring, an ESTIMATE until the core is extracted: 60 fF early, 100 fF delayed (the core's strips, scaled from a draft extraction to the wider switches, + 30 fF of route).
+
+### cmfb.sp
+
+kn_ota + kn_cmfb (switched, as transistors), kn_bias, kn_clkgen from a 20 MHz clk. Only the common mode moves: the OTA's inputs sit at vcmi and each output carries 0.5 pF (an estimate of an integrator's output load, Ci2 and wiring; the differential loop is the ota and settle benches'). Start-up: the operating point at t = 0 leaves the sense capacitors with whatever charge it finds (an arbitrary start, as at power-up); startup_cycles counts the cycles until the output common mode at the end of p1 (22 ns into the cycle) stays within 5 mV of its final value. Step: kn_cmfb's vcm input steps from 0.85 to 0.90 V at the start of cycle 16; cmfb_settle_cycles counts the cycles from the step until the output common mode at the end of p1 (22 ns into the cycle) stays within 0.5 mV (1 % of the step) of out_cm_final, its value at the end of p1 in the last cycle (36 cycles in all). Time step 0.1 ns: at 0.25 ns the sampled common mode jumped by 1.5..2 mV from cycle to cycle (numerical charge error), which read as slow settling. the phases' other loads (kn_core, kn_dac, the other kn_cmfb): the architecture's estimates.
+
+### comparator.sp
+
+kn_comparator clocked by an ideal 20 MHz strobe (high 24 ns of each 50 ns cycle, as kn_clkgen's strobe: rising at p1's fall, falling before p1's rise). Each input is A2's held output modelled as 1 pF with 1 kOhm to its source (tau = 1 ns, settled well before the next strobe). Cycles 0..12: binary search for the trip point (the input-referred offset): after decision k the differential input steps by 32 mV / 2^k against the decision (13 steps, +-64 mV range, 8 uV). Cycles 13..15: the trip point +1 mV, -1 mV, +1 mV (decision time of both signs, kickback), so the 1 mV test holds under mismatch too. 16 cycles (800 ns).
+
+### core_ratio.sp
+
+kn_core alone (extracted in the sign-off), phases from pulse sources, summing nodes held at vcmi by sources whose charge is counted, outputs driven in turn; ratios and raw coupling printed.
+
+### cosim_demo.sp
+
+Checks the control timing of kn_ctrl as the analog decks will see it (the architecture, sections Modes and Blocks; the design review, finding 4): rst_int, loop_en and kick change just after clk falls (start of p2) and hold until after the next rising edge, rst_int lasts 8 cycles after rst_n is released, and in ring-down kick is high for exactly one cycle, 8 cycles after rst_int falls. Build first: iverilog -g2012 -o build/rtl/kn_ctrl.vvp rtl/kn_ctrl.sv Timeline (T = 50 ns, p1 = clk high; clk rises at k T, falls at k T + 25 ns) convert:   rst_n falls at 2 ns (a falling edge, so the Icarus model sees its asynchronous reset: a level low from t = 0 is no event, nor is a change within kn_ctrl's first 1 ns tick, and the outputs would read 0 until the first falling clk edge), released at 110 ns (clk high), ringdown = 0; 40 cycles to 2110 ns ring-down: rst_n low again at 2110 ns with ringdown = 1 (a mode change passes through reset), released at 2210 ns; 40 cycles to 4210 ns.
+
+### dac.sp
+
+kn_dac driven by kn_clkgen (its phases carry their switch loads, as in the clkgen bench), with Cb0's bottom plates as loads (100 fF a side + 30 fF wiring; the top plate sits at a summing node, modelled as ground). Ideal bench references vrefp 1.15 V, vrefn 0.65 V, vcm 0.90 V. clk rises at 5 ns + 50 ns k (p1 of cycle k), falls at 30 ns + 50 ns k (p2 of cycle k). Control (q, loop_en, kick) from ideal sources, 0.1 ns edges: changes 0.3 ns after clk falls (start of p2, while p1d is still closed: finding 4's race) cycle 1 idle; 2 convert q = 1; 3 convert q = 0; 4 kick; 5 idle; kick rises 3.5 ns after clk rises in cycle 6 (inside p1): cycle 6 stays idle, cycle 7 kicks; kick falls 3.5 ns after clk rises in cycle 7 (inside p1): cycle 7 still kicks, cycle 8 idle; loop_en = 1, q = 1 from 0.3 ns after clk falls in cycle 8: cycle 8 idle, cycle 9 convert q = 1. 10 cycles (510 ns). kn_clkgen times its gap and lags from the 20 uA bias reference: kn_bias's diode carries it.
+
+### modulator.sp
+
+kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 0: reset for 8 cycles, then convert. 32 + 256 cycles (design review, finding 9): the post script (benches/modulator_post.py) takes dout once a cycle, drops the first 32 cycles, recovers the tone from the next 256 by quadrature demodulation and prints stf_err_db against the ideal signal transfer |STF| = 1, and v1_max and v2_max, the largest differential states at the ends of the integrating phases. power_mw is the transient average over the 256 cycles of the supply's power, the 20 uA bench current included (it is drawn from the same supply). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps.
+
+### ota.sp
+
+kn_core, both kn_ota and kn_bias, phases held static (design review, finding 5): p1 loading: p1 = p1d = vdd, p2 = p2d = 0 (integrate); p2 loading: the other way (sample). Each kn_cmfb is replaced by its continuous equivalent: the OTA's output common mode, sensed without loading, drives cmc = vbcm + (out_cm - vcm) (an ideal error amplifier referenced to vcm and vbcm; kn_cmfb's DC level shift, at its DC gain of 1), and kn_cmfb's sense capacitors load the outputs. In the p2 loading its refresh capacitors do too. Capacitor-only nodes: with the phases static only the four summing nodes touch nothing but capacitors, gates and off switches (every other plate is switched to a source). Each gets a DC path to a level that tracks its own output, vcmi + (out - vcm) -/+ vsw/2: a DC copy of its integrating capacitor, which closes the OTA at DC (so the operating point is defined, with offset too). The path is 1 GOhm, not the design review's 1 TOhm: through 1 TOhm the leakage into each summing node (input-pair gate, off switches: about 0.2 pA) held it near 0.83 V instead of 0.60 V, and the input pair's tail at 0.14 V (ss_cold). 1 GOhm leaves about 0.2 mV and is still open where it matters: Ci's impedance is 4 kOhm at crossover (100..270 MHz), and gain_db is read at the OTA's own pins, so the path does not enter it. vsw sets the outputs' differential DC level: gain_db is the worst of vsw = 0, +0.5 V and -0.5 V (the note lines give each and the level reached). The loop is broken by a differential Tian probe at each OTA input (a 0 V source in series and a current injected on the core's side). Both loops are broken at once: in each loading the other integrator's capacitors are switched to vcm or vcmi, so the loops do not couple. T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection); pm = 180 + phase of T where |T| = 1. gain_db = OTA's outp-outn over inp-inn at 10 Hz. kn_cmfb's sense capacitors (one 50 fF unit a side) and its refresh capacitors (two units a side), which touch the outputs only on p2 (set to 1e-21 F for the p1 loading).
+
+### ringdown.sp
+
+kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 1: reset for 8 cycles, then loop_en = 0 and one kick 8 cycles after reset is released. 80 cycles in all (design review, finding 9). The post script (benches/ringdown_post.py) samples v2 = out2p - out2n once a cycle at the end of p1, fits from the kick + 4 cycles on (finding 6), and prints notch_err_pct and pole_radius, and the kick's charge against Cb0 x (vrefp - vrefn) as kick_ratio (finding 4). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps.
+
+### settle.sp
+
+kn_core, kn_ota + kn_cmfb (switched, as transistors) as A2, kn_bias, kn_clkgen from a 20 MHz clk; out1 from ideal sources, sum1 held at vcmi (an ideal A1). A second kn_cmfb on out1 gives the phases their A1 load; the comparator's input is a 10 fF estimate a side. Cycles 0..2 reset (rst_int passes kn_rstlatch during p2 of cycle 2). In cycle 3's p1 out1 steps to -0.25 V differential; Cx samples it on p2 of cycle 3 and A2 integrates it on p1 of cycle 4: v2 = out2p - out2n steps by x v1 = -2 x -0.25 = +0.5 V. settle_ns: from p1's rising edge (50 %) in cycle 4 to the last time v2 is more than 0.1 % of the step (0.5 mV) from its value at the end of p1 (0.2 ns before p1 falls). Length: 4.6 cycles. DC paths for the operating point at t = 0 only (1 GOhm x 0.4 pF = 0.4 ms, open over the run). Start with A2's outputs at vcm, so that its sense capacitors hold vcm - vbcm (kn_cmfb's own start-up from an arbitrary charge is the cmfb bench's).
+
+### switches.sp
+
+The project's own row (design review, finding 3): Ron <= 1 kOhm at each switch's level, at ss_cold and ss_hot. Phases are held static; each measurement forces 5 mV across a path at a level L and reads the current. Paths, per the core's wiring: vinp: Ca0's two left-plate gates in series (vin on p2d, vcm on p1d)  -> Ron = R/2 out1p: Cx's (side n) two left-plate gates in series                  -> Ron = R/2 out2p: Cr's pair (side p) in parallel with Cd's pair (side n)        -> Ron = R sum1p, sum2p: top-plate gates p1 and p2 in series, to vcmi           -> Ron = R/2 reset: sum1p to vcmi, and out1p to out1n, one gate each              -> Ron = R Levels: 0.65, 0.90 and 1.15 V for the gates on signals and vcm (the references' span, which also covers vcm +- 0.25 V of each output); 0.55, 0.60 and 0.65 V at the summing nodes.
+
+### ctrl_cosim.inc
+
+ctrl_cosim: kn_ctrl (rtl/kn_ctrl.sv) acting in an ngspice deck through d_cosim (Icarus). Included by the decks that need the control logic; build first with `make rtl` (iverilog -g2012 -o build/rtl/kn_ctrl.vvp rtl/kn_ctrl.sv). adc_bridge thresholds at vdd/2; dac_bridge levels 0 and vdd with 50 ps edges (XSPICE bridges and d_cosim default to 1 ns of delay: set here to 10 ps). Vector order follows the module's ports: inputs [clk rst_n ringdown comp], outputs [rst_int loop_en kick dout]. The decks drive rst_n low at 2 ns so that the model sees its asynchronous reset as an event (kn_ctrl keeps time in 1 ns ticks, and a change in the first tick is lost), and release it while clk is high.
+
+### sources.inc
+
+sources: kilonotch's surroundings in the whole-modulator decks (design review, finding 11).
+
+
+### model/ota_swing.sp
+
+benches/ota.sp's circuit, p1 loading; figures for the model (kilonotch/modelparams.py) ga1_k, ga2_k: dB at 0 .. 0.8 V diff, worse of +- vclip: |out| reached, overdriven cp1, cp2: beta = T/A at 1 MHz, p2 loading
+
+### model/ota_noise.sp
+
+benches/ota.sp's circuit, vsw = 0; default solver (KLU breaks .noise) dv1, dv2: top-plate charge / Ci (docs/noise.md) OTA devices only; aliases of fs/4 summed
+
+### benches/overload.sp
+
+modulator.sp's set-up; input +3 dBFS to cycle nsw, then -6 dBFS to cycle nend 34 cycles of overload after reset; overload_post.py reads the recovery
