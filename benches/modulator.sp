@@ -18,11 +18,11 @@ Xmod vdd 0 clk ibias vinp vinn vrefp vrefn vcm vcmi rst_int loop_en kick dout kn
 Xctrl clk rst_n ringdown dout rst_int loop_en kick bit ctrl_cosim
 .save v(vdd) v(clk) v(rst_int) v(loop_en) v(dout) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
 + v(xmod.sum1p) v(xmod.sum1n) v(xmod.sum2p) v(xmod.sum2n) i(Vdd)
-* KLU, 0.5 ns step ceiling
+* KLU, 2 ns step ceiling
 .options klu
 .control
 set num_threads=1
-tran 0.5n 14.4u
+tran 2n 14.4u
 meas tran idd_avg avg i(Vdd) from=1.6u to=14.4u
 let power = -idd_avg * v(vdd)[0] * 1000
 echo "power_mw = $&power"

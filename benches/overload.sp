@@ -2,7 +2,7 @@ kilonotch overload: recovery from a tone 3 dB above full scale, then a -6 dBFS t
 .include ../circuit/kn_modulator.spice
 .include ctrl_cosim.inc
 .include sources.inc
-.param T=50n fin=5.05e6 aover=0.35355 anorm=0.125 nsw=42 nend=202
+.param T=50n fin=5.05e6 aover=0.35355 anorm=0.125 nsw=34 nend=162
 Vdd vdd 0 {vdd}
 Iib vdd ibias 20u
 Xref vrefp vrefn vcm vcmi kn_refs
@@ -18,12 +18,12 @@ Vmode ringdown 0 0
 Xmod vdd 0 clk ibias vinp vinn vrefp vrefn vcm vcmi rst_int loop_en kick dout kn_modulator
 Xctrl clk rst_n ringdown dout rst_int loop_en kick bit ctrl_cosim
 .save v(clk) v(rst_int) v(dout) v(amp) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
-* KLU and a 0.5 ns step ceiling, as modulator.sp
+* KLU, 2 ns step ceiling
 .options klu
 .control
 set num_threads=1
 * nend x T
-tran 0.5n 10.1u
+tran 2n 8.1u
 let v1 = v(xmod.out1p) - v(xmod.out1n)
 let v2 = v(xmod.out2p) - v(xmod.out2n)
 wrdata overload.txt v(clk) v(rst_int) v(dout) v(amp) v1 v2

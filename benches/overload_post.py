@@ -11,7 +11,7 @@ from kilonotch.waves import T, per_cycle, read_wrdata, reset_release_cycle  # no
 
 FS = 20e6
 F_TONE = 5.05e6
-KEEP = 128
+KEEP = 96
 BIT_AT = 20e-9
 STATE_AT = 22e-9
 V1_ROW, V2_ROW = 0.38, 0.50      # signoff/kilonotch.toml, states_v1 and states_v2

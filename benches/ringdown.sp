@@ -20,11 +20,11 @@ Xmod vdd 0 clk ibias vinp vinn vrefp vrefn vcm vcmi rst_int loop_en kick dout kn
 Xctrl clk rst_n ringdown dout rst_int loop_en kick bit ctrl_cosim
 .save v(clk) v(rst_int) v(kick) v(loop_en) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
 + v(xmod.sum1p) v(xmod.sum1n) v(xmod.sum2p) v(xmod.sum2n) i(Vdd)
-* KLU, 0.5 ns step ceiling
+* KLU, 2 ns step ceiling
 .options klu
 .control
 set num_threads=1
-tran 0.5n 4u
+tran 2n 4u
 let v1 = v(xmod.out1p) - v(xmod.out1n)
 let v2 = v(xmod.out2p) - v(xmod.out2n)
 let cm1 = (v(xmod.sum1p) + v(xmod.sum1n))/2

@@ -15,12 +15,12 @@ XM4 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.9
 XM12 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.571 l=0.5 ad=1.3256 as=1.3256 pd=9.722 ps=9.722
 XM12C vbn vbpc p2 vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.5 ad=2.088 as=2.088 pd=14.98 ps=14.98
 XM13C vbn vbnc n3 vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XM13 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=5.333 l=2 ad=1.5466 as=1.5466 pd=11.246 ps=11.246
+XM13 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vbcm: one OTA output branch at 1/10
-XM7 r1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM8 vbcm vbnc r1 vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=3 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XM9 r3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9.143 l=0.5 nf=2 ad=2.6515 as=2.6515 pd=18.866 ps=18.866
-XM9C vbcm vbpc r3 vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.5 nf=2 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XM7 r1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM8 vbcm vbnc r1 vss sky130_fd_pr__nfet_01v8 w=19.2 l=1 nf=4 ad=5.568 as=5.568 pd=38.98 ps=38.98
+XM9 r3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13.71 l=0.5 nf=3 ad=3.976 as=3.976 pd=28 ps=28
+XM9C vbcm vbpc r3 vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.5 nf=3 ad=6.264 as=6.264 pd=43.78 ps=43.78
 XM10 vbcm vbpc r2 vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.5 ad=2.088 as=2.088 pd=14.98 ps=14.98
 XM11 r2 vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.5 ad=2.088 as=2.088 pd=14.98 ps=14.98
 .ends kn_bias

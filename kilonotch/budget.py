@@ -1,52 +1,3 @@
-"""Error budget of kilonotch from the Forward-Euler pole equations (make budget).
-
-Poles. With finite-gain integrators the loop of kilonotch/loop.py becomes
-
-    v1[n+1] = M1 v1[n] + P1 (a (u[n] - y[n]) + r v2[n])
-    v2[n+1] = M2 v2[n] + P2 (x v1[n] + D v2[n])
-
-and the resonator's poles are the roots of
-
-    z^2 - (M1 + M2 + P2 D) z + M1 (M2 + P2 D) - P1 P2 R,    R = x r,
-
-which is z^2 - (2 + D) z + (1 - R + D) at M = P = 1 ("Switched-Capacitor
-Bandpass Delta-Sigma A/D Modulation at 10.7MHz", section "Filter structure").
-Each line of the budget is a change of r, x, D or of M, P; its notch (in % of
-fs/4) and radius come from the exact roots.
-
-Finite-gain integrator, by charge conservation. The summing node s sits at
-v_s = -v_o / A0; Ci is the integrating capacitor, Cp the parasitic on s, and
-branches C_k (Cin in all, top-plate wiring included) sample v_k on p2 with their
-top plates at ground and dump onto s on p1. The charge on s is the same at the
-end of p2 and at the end of p1:
-
-    Ci (v_s - v_o) + Cp v_s - sum C_k v_k = Ci (v_s' - v_o') + (Cp + Cin) v_s'
-
-so, with beta = Ci / (Ci + Cp + Cin) and beta_h = Ci / (Ci + Cp),
-
-    v_o' = M v_o + P sum (C_k / Ci) v_k
-    M = (1 + 1/(A0 beta_h)) / (1 + 1/(A0 beta))   ~ 1 - Cin / (A0 Ci)   (pole)
-    P = 1 / (1 + 1/(A0 beta))                     ~ 1 - 1 / (A0 beta)    (gain)
-
-Through p2 the output holds, whatever samples it: s is isolated, its charge fixed.
-
-kT/C. A branch C sampled on p2 and dumped on p1 leaves a charge of variance
-kT C on each phase, 2 kT C a cycle, white from 0 to fs/2. Integrator 1's
-charge q is an input charge: the input sees q / Ca0. Integrator 2's charge
-moves v2 by q / Ci2, which the loop takes as an input of
-q (z - 1) Ci1 / (Ca0 Cx), |z - 1| = sqrt(2) at fs/4. The two sides are
-independent and add. In band: 200 kHz of the 10 MHz from 0 to fs/2. 0 dBFS is
-a sine of 0.5 V differential amplitude (0.125 V^2).
-
-OTA noise (an ESTIMATE until .noise exists). Input noise 8 kT gamma nf / gm
-differential, a quarter of it on each half. Integrating, the summing node
-follows it within beta gm / C_L and leaves Cin v_s on the branches:
-var(v_s) = gamma nf kT beta / (2 C_L). Holding, the output carries it over
-beta_h and the next branch samples C v_o: var(v_o) = gamma nf kT / (2 beta_h C_L).
-
-Run: python3 -m kilonotch.budget [--unit-ff FF] [--ota-share X]  (default: the drawn unit)
-"""
-
 import argparse
 import os
 import re
@@ -71,11 +22,12 @@ RINGDOWN = {"tt": (-0.186, 0.9988), "ss_cold": (-0.148, 0.9992),
             "ss_hot": (-0.179, 0.9986), "ff_hot": (-0.162, 0.9983)}
 CORNER_CAP = {"tt": "nom", "ss_cold": "high", "ss_hot": "high", "ff_hot": "low"}
 
-# Parasitics: the OTA's input Cgg (about 0.56 pF, kn_ota.spice) and the drawn core's
-# wiring to vss (signoff extract of kn_core, 2026-12-21 23:39 UTC), rounded up
-CGG_OTA = 560e-15
-CP1 = CGG_OTA + 30e-15              # sum1
-CP2 = CGG_OTA + 30e-15              # sum2
+# Summing nodes, measured: ota_swing's cp1, cp2 x Ci at ff_hot (1.78, 1.68 of 497 fF),
+# extracted core, run of 2026-12-22 02:30 UTC
+CP1 = 0.88e-12                      # sum1 (0.83 pF at tt)
+CP2 = 0.84e-12                      # sum2
+# Top plates: the drawn core's wiring to vss (signoff extract of kn_core,
+# 2026-12-21 23:39 UTC), rounded up
 CT1 = 30e-15                        # top1, switched like a branch
 CT2 = 50e-15                        # top2
 C_LP = 120e-15                      # an output: CMFB sense unit, wire, drains
@@ -84,6 +36,9 @@ C_CMP = 10e-15                      # comparator input on out2
 # OTA noise factors (kn_ota.spice, tt, first cut; the 1.3x OTA scales all three alike)
 GAMMA = 2.0 / 3.0
 NF = 1.0 + (3.5 + 1.2) / 2.6
+# the OTAs' noise from .noise at ff_hot, 85 C, unit 62.09 fF (docs/noise.md, model/ota_noise.sp
+# through kilonotch.modelparams, runs of 2026-12-22 02:01 to 02:17 UTC)
+OTA_NOISE_DOTNOISE = {"ff_hot": (62.09e-15, -60.77)}
 
 # architecture, section "Budgets": notch lines, % of fs/4
 ALLOC = {"gain": 0.20, "mismatch": 0.10, "coupling": 0.10, "settling": 0.02,
@@ -318,7 +273,7 @@ def ktc_lines(cu, temp=T_HOT):
 
 
 def ota_lines(cu, temp=T_HOT):
-    """[(term, in-band V^2)] of the OTAs' sampled noise (ESTIMATE, docstring)."""
+    """[(term, in-band V^2)] of the OTAs' sampled noise (hand ESTIMATE, docs/code.md)."""
     g1, g2 = branch_gains(cu)
     kt = K_B * temp * GAMMA * NF
     ci1, ci2 = UNITS["ci1"] * cu, UNITS["ci2"] * cu
@@ -341,7 +296,8 @@ def ota_lines(cu, temp=T_HOT):
             ("A2 integrating", cin2(cu) ** 2 * vs2, g2),
             ("A2 held, Cd samples", cd ** 2 * vo2, g2),
             ("A2 held, Cr samples", cr ** 2 * vo2, g1)]
-    return [(name, 2.0 * q2 * g ** 2 * IN_BAND) for name, q2, g in rows]
+    # the sides' charges are opposite: the difference has 4 x a side's variance
+    return [(name, 4.0 * q2 * g ** 2 * IN_BAND) for name, q2, g in rows]
 
 
 def dbfs(power):
@@ -462,6 +418,10 @@ def report_noise(cu, unit_ff, mim, ota_share):
     print(f"  OTAs / kT/C: {nom[1] / nom[0]:.2f} at {unit_ff:g} fF, {low[1] / low[0]:.2f} "
           f"at {cl * 1e15:.1f} fF (gamma {GAMMA:.2f}, nf {NF:.2f}, output load "
           f"{C_LP * 1e15:.0f} fF besides the core)")
+    for corner, (c_dn, ota_dn) in OTA_NOISE_DOTNOISE.items():
+        hand = dbfs(sum(p for _, p in ota_lines(c_dn)))
+        print(f"  OTAs by .noise, {corner} at {c_dn * 1e15:.2f} fF: {ota_dn:.2f} dBFS; this "
+              f"estimate there {hand:.2f} dBFS, {hand - ota_dn:+.2f} dB off")
     k27 = [sum(p for _, _, p in ktc_lines(c, 273.15 + 27.0)) for c in (cu, cl)]
     print(f"  kT/C at 27 C, for comparison: {dbfs(k27[0]):.2f} and {dbfs(k27[1]):.2f} dBFS")
 
@@ -502,7 +462,8 @@ def report_unit(cu, unit_ff, mim, ota_share, bound, low):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="Error budget of kilonotch from the "
+                                 "Forward-Euler pole equations (docs/code.md).")
     ap.add_argument("--unit-ff", type=float, default=2.0 * (UNIT_W + 0.15) ** 2,
                     help="unit capacitance, fF (nominal; default: the drawn unit, UNIT_W)")
     ap.add_argument("--ota-share", type=float, default=None,

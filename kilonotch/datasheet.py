@@ -178,6 +178,17 @@ def plot_loop(path):
     return path
 
 
+def demoted(lines, top):
+    """Headings shifted so that the highest is at level top."""
+    fence, heading = False, []
+    for l in lines:
+        fence ^= l.startswith("```")
+        heading.append(not fence and l.startswith("#"))
+    levels = [len(l) - len(l.lstrip("#")) for l, h in zip(lines, heading) if h]
+    shift = top - min(levels) if levels else 0
+    return ["#" * shift + l if h else l for l, h in zip(lines, heading)]
+
+
 def main():
     PLOTS.mkdir(parents=True, exist_ok=True)
     rows = load_rows("signoff/kilonotch.toml")
@@ -224,9 +235,7 @@ def main():
            "ring-down, notch and loop gain by `make datasheet` (kilonotch/datasheet.py); the",
            "layout by `make layout` (layout/kn_core.py).", ""]
     for part in ("design.md", "noise.md", "model.md", "logic.md"):
-        p = DOCS / part
-        if p.exists():
-            md += ["", *p.read_text().splitlines()]
+        md += ["", *demoted((DOCS / part).read_text().splitlines(), 2 if part == "design.md" else 3)]
     md += ["", *(DOCS / "datasheet_tail.md").read_text().splitlines()]
     (DOCS / "datasheet.md").write_text("\n".join(md) + "\n")
     print(f"datasheet: docs/datasheet.md, plots {[str(p) for p in plots if p]}")

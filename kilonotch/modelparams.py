@@ -96,7 +96,7 @@ def params(figures, temp_c):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="The model's parameters and the noise estimate from block figures (docs/noise.md).")
     ap.add_argument("figures", help="JSON {bench.name: value}")
     ap.add_argument("--temp", type=float, default=85.0, help="degrees C (default 85)")
     args = ap.parse_args(argv)

@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -87,10 +88,13 @@ def main():
     vvp = folder / "kn_ctrl.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/kn_ctrl.sv")], check=True)
 
-    figs = {}
-    for name, deck, post, want in BLOCKS:
-        for k, v in run_deck(name, deck, post, want, folder, cells, vvp).items():
-            figs[f"{name}.{k}"] = v
+    # the ring-down beside the block decks, one ngspice each
+    def run_all(blocks):
+        return {f"{name}.{k}": v for name, deck, post, want in blocks
+                for k, v in run_deck(name, deck, post, want, folder, cells, vvp).items()}
+    with ThreadPoolExecutor(2) as pool:
+        parts = [pool.submit(run_all, BLOCKS[-1:]), pool.submit(run_all, BLOCKS[:-1])]
+        figs = {k: v for part in parts for k, v in part.result().items()}
 
     params = modelparams.params(figs, temp)
     noise = modelparams.noise(figs, temp)

@@ -24,3 +24,15 @@ def test_ktc_line_of_cx_by_hand():
     lines = {name: p for name, _, p in budget.ktc_lines(50e-15)}
     assert lines["Cx"] == pytest.approx(1.58233e-8, rel=1e-4)
     assert budget.dbfs(lines["Cx"]) == pytest.approx(-68.98, abs=0.01)
+
+
+def test_ota_held_line_by_hand():
+    # A1 held, Cx samples, at 50 fF units, 85 C: Ci1 400 fF, Cp1 880 fF (measured),
+    # beta_h = 400/1280 = 0.3125; load 120 + 800 (Cx) + 400 x 880 / 1280 = 1195 fF.
+    # kT gamma nf = 4.94479e-21 x 2/3 x 2.80769 = 9.25564e-21;
+    # var(v_o) = 9.25564e-21 / (2 x 0.3125 x 1195e-15) = 1.23925e-8 V^2 a side,
+    # charge Cx^2 var = 7.93119e-33 C^2. The sides are opposite, so the difference
+    # has 4 x that: 4 x 7.93119e-33 x (7.0711e12)^2 x 0.02 = 3.17248e-8 V^2, -65.96 dBFS.
+    lines = dict(budget.ota_lines(50e-15))
+    assert lines["A1 held, Cx samples"] == pytest.approx(3.17248e-8, rel=1e-4)
+    assert budget.dbfs(lines["A1 held, Cx samples"]) == pytest.approx(-65.96, abs=0.01)

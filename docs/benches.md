@@ -29,7 +29,7 @@ kn_dac driven by kn_clkgen (its phases carry their switch loads, as in the clkge
 
 ### modulator.sp
 
-kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 0: reset for 8 cycles, then convert. 32 + 256 cycles (design review, finding 9): the post script (benches/modulator_post.py) takes dout once a cycle, drops the first 32 cycles, recovers the tone from the next 256 by quadrature demodulation and prints stf_err_db against the ideal signal transfer |STF| = 1, and v1_max and v2_max, the largest differential states at the ends of the integrating phases. power_mw is the transient average over the 256 cycles of the supply's power, the 20 uA bench current included (it is drawn from the same supply). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps.
+kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 0: reset for 8 cycles, then convert. 32 + 256 cycles (design review, finding 9): the post script (benches/modulator_post.py) takes dout once a cycle, drops the first 32 cycles, recovers the tone from the next 256 by quadrature demodulation and prints stf_err_db against the ideal signal transfer |STF| = 1, and v1_max and v2_max, the largest differential states at the ends of the integrating phases. power_mw is the transient average over the 256 cycles of the supply's power, the 20 uA bench current included (it is drawn from the same supply). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC).
 
 ### ota.sp
 
@@ -37,7 +37,7 @@ kn_core, both kn_ota and kn_bias, phases held static (design review, finding 5):
 
 ### ringdown.sp
 
-kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 1: reset for 8 cycles, then loop_en = 0 and one kick 8 cycles after reset is released. 80 cycles in all (design review, finding 9). The post script (benches/ringdown_post.py) samples v2 = out2p - out2n once a cycle at the end of p1, fits from the kick + 4 cycles on (finding 6), and prints notch_err_pct and pole_radius, and the kick's charge against Cb0 x (vrefp - vrefn) as kick_ratio (finding 4). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps.
+kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 1: reset for 8 cycles, then loop_en = 0 and one kick 8 cycles after reset is released. 80 cycles in all (design review, finding 9). The post script (benches/ringdown_post.py) samples v2 = out2p - out2n once a cycle at the end of p1, fits from the kick + 4 cycles on (finding 6), and prints notch_err_pct and pole_radius, and the kick's charge against Cb0 x (vrefp - vrefn) as kick_ratio (finding 4). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC).
 
 ### settle.sp
 
@@ -66,4 +66,4 @@ benches/ota.sp's circuit, vsw = 0; default solver (KLU breaks .noise) dv1, dv2: 
 
 ### benches/overload.sp
 
-modulator.sp's set-up; input +3 dBFS to cycle nsw, then -6 dBFS to cycle nend 34 cycles of overload after reset; overload_post.py reads the recovery
+modulator.sp's set-up; input +3 dBFS to cycle nsw, then -6 dBFS to cycle nend. 26 cycles of overload after reset, 96 cycles demodulated at the end; overload_post.py reads the recovery

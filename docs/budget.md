@@ -1,14 +1,19 @@
 # Error budget (make budget)
 
-Two runs of `PYTHONPATH=. python3 -m kilonotch.budget` (pure Python with numpy, about 2 s,
-no simulation), both on 2026-12-21:
+Three runs of `PYTHONPATH=. python3 -m kilonotch.budget` (pure Python with numpy, about 2 s,
+no simulation), two on 2026-12-21 and the last (`make budget`) on 2026-12-22:
 - 22:10 UTC, unit 50 fF (the first cut's), on the inputs of the first landing: it found the
   unit too small for the noise bound, and set the drawn unit;
 - 23:40 UTC, unit 72 fF (the drawn unit, UNIT_W = 5.85 um, now the default), on the inputs
   as they stand: the OTA gains and ring-downs of the CI run on a clean clone at 23:04 UTC
   and the drawn core's extracted wiring (23:39 UTC). Its output is the second block below.
+- 2026-12-22 02:57 UTC, unit 72 fF, after two fixes of the OTA noise line: the halves of
+  an OTA's differential noise are opposite (4 x a side's charge, not 2 x), and the summing
+  nodes' capacitance is the measured one (ota_swing at ff_hot: 0.88 pF on sum1, 0.84 pF on
+  sum2, where 0.59 pF was assumed). The measured Cp enters the gain lines too. Its output
+  is the third block below.
 
-Equations: kilonotch/budget.py's docstring (the Forward-Euler pole equations of
+Equations: docs/code.md, section kilonotch/budget.py (the Forward-Euler pole equations of
 "Switched-Capacitor Bandpass Delta-Sigma A/D Modulation at 10.7MHz", section "Filter
 structure", with the finite-gain integrator derived from charge conservation). Notch and
 radius come from the exact roots, not from a linearisation.
@@ -212,3 +217,79 @@ Smallest unit (fF, nominal)
 - Settling: the line stays over its 0.02 % at the bench's 0.1 % threshold (as at 50 fF).
 - The ring-downs read -0.148 .. -0.186 % where finite gain alone predicts -0.075 .. -0.128 %;
   the rest is not split by this budget.
+
+## As printed at 72 fF (2026-12-22 02:57 UTC, opposite halves, measured Cp)
+
+```
+kilonotch budget, 2026-12-22 02:57 UTC: unit 72 fF, cap_mim_m3_1 5.850 um square; 62.07 fF at the low-capacitance corner (13.8 % small), 82.84 fF at the high
+units a side (circuit/kn_core.units): ca0 2, cb0 2, cr 8, ci1 8, cx 16, cd 16, ci2 8
+
+Notch error (% of fs/4) and radius, exact roots of the FE pole equations
+line                                        notch          radius  alloc  margin
+OTA gain, tt 67.4 dB                       -0.101          0.9977   0.20  +0.099   ring-down -0.186 %, 0.9988
+OTA gain, ss_cold 68.6 dB                  -0.084          0.9981   0.20  +0.116   ring-down -0.148 %, 0.9992
+OTA gain, ss_hot 63.9 dB                   -0.143          0.9967   0.20  +0.057   ring-down -0.179 %, 0.9986
+OTA gain, ff_hot 65.9 dB                   -0.128          0.9972   0.20  +0.072   ring-down -0.162 %, 0.9983
+OTA gain, 60 dB (the row's floor)          -0.237          0.9947   0.20  -0.037
+capacitor mismatch, 3 sigma               +-0.046  0.9990..1.0010   0.10  +0.054
+coupling across Ci2, 0.6 fF a side         -0.066          1.0000   0.10  +0.034
+settling, e_s 0.1 % on x and D             -0.064          1.0000   0.02  -0.044
+injection and leakage (estimate)           -0.022          1.0003   0.08  +0.058
+sum of lines (gain at ss_hot)              -0.341                   0.50  +0.159
+all lines at once, worst corner            -0.335  0.9968..1.0002   0.50  +0.165   radius target 0.995..1.002
+
+Per fF and per line (unit 72 fF)
+  top2 to out2 (acts as Ci2)                 -0.1103 % a fF a side; the 0.1 % line allows 0.91 fF
+  top2 to the other side's Cd (acts as -Cd)  -0.0552 % a fF a side; the 0.1 % line allows 1.81 fF
+  settling: the 0.02 % line allows e_s <= 0.0314 %
+  injection: channel charge n 17.8 fC, p 18.6 fC; 2 %/V of the larger: D error 0.0324 %; leakage 1 nA: 0.00217 % (estimates)
+  mismatch: unit sigma 0.0783 % (sw_mm_cmim 0.47 % um / sqrt(area)); Cd/Ci2 a side 0.0339 %, differential 0.0240 %; dR - d differential 0.0339 %
+
+Noise at 85 C, referred to the input, both sides, 200 kHz of fs/2, dBFS
+  integrator 2's charge reaches the input 0.707 x integrator 1's (Ci1 |z-1| / Cx); a v2 error |z-1| / (a |x|) = 2.83 x (architecture: about 2.8)
+  branch                          C a side      72 fF    62.1 fF
+  Ca0                               144 fF      -76.6      -75.9
+  Cb0                               144 fF      -76.6      -75.9
+  Cr                                576 fF      -70.6      -69.9
+  Cx                               1152 fF      -70.6      -69.9
+  Cd                               1152 fF      -70.6      -69.9
+  top1 wiring (est.)                 30 fF      -83.4      -82.1
+  top2 wiring (est.)                 50 fF      -84.2      -82.9
+  A1 integrating (est.)                         -73.0      -72.8
+  A1 held, Cx samples (est.)                    -68.3      -67.4
+  A2 integrating (est.)                         -70.1      -69.7
+  A2 held, Cd samples (est.)                    -69.8      -68.8
+  A2 held, Cr samples (est.)                    -72.8      -71.8
+  kT/C                                         -65.00     -64.34
+  OTAs (estimate)                              -63.42     -62.67
+  total (estimate)                             -61.13     -60.41
+  OTAs / kT/C: 1.44 at 72 fF, 1.47 at 62.1 fF (gamma 0.67, nf 2.81, output load 120 fF besides the core)
+  OTAs by .noise, ff_hot at 62.09 fF: -60.77 dBFS; this estimate there -62.67 dBFS, -1.90 dB off
+  kT/C at 27 C, for comparison: -65.77 and -65.11 dBFS
+
+Ideal loop (kilonotch/loop.py), 65536 cycles, Hann, tone on the bin nearest 5.05 MHz, phase 0
+  peak of -10..0 dBFS in 0.5 dB steps: -1.0 dBFS, SNDR 52.83 dB, in-band quantization noise -53.84 dBFS
+  -6 dBFS: SNDR 44.00 dB, in-band quantization noise -50.01 dBFS
+  -1.0 dBFS with the low-capacitance total added: SNDR 51.96 dB
+  -6.0 dBFS with the low-capacitance total added: SNDR 43.62 dB
+  bound: <= -64 dBFS and 10 dB under -53.84: -64.00 dBFS. Low-capacitance corner, 85 C: total -60.41 dBFS, margin -3.59 dB
+
+Smallest unit (fF, nominal)
+  mismatch, 3 sigma notch <= 0.1 %: 15.2 fF; 72 fF gives 0.046 %, margin +0.054 %
+  noise, kT/C + OTAs at the low-capacitance corner, 85 C, <= -64.00 dBFS: 154.7 fF; 72 fF margin -3.59 dB
+  noise, kT/C alone, same corner: 66.8 fF; 72 fF margin +0.34 dB
+  unit 72 fF holds for mismatch and kT/C (needs 66.8 fF)
+  unit 72 fF is too small for mismatch, kT/C and the OTAs' estimate (needs 154.7 fF)
+```
+
+## Reading of the 02:57 run
+
+- The OTAs' hand estimate is now -62.67 dBFS at the low-capacitance corner and 85 C, 1.90 dB
+  under .noise's -60.77 dBFS (docs/noise.md, same circuit, unit 62.09 fF); each term reads
+  1.6 to 2.8 dB under. Of the old 5.3 dB gap, the opposite halves close 3.0 dB and the
+  measured Cp 0.4 dB. What is left is gamma nf (the sinks' share, 48 % here against 63 to
+  67 % in .noise) and the single-pole bandwidth. The total, -60.41 dBFS, is 1.2 dB under
+  .noise's -59.19.
+- With the measured Cp the finite-gain lines grow by 0.01 to 0.03 %: -0.143 % at ss_hot's
+  63.9 dB, and -0.237 % at the row's floor of 60 dB, 0.037 % over its 0.2 %. All lines at
+  once: -0.335 % against 0.5 %.

@@ -2,6 +2,64 @@
 
 What each Python file does and the definitions it follows, moved here from the files' heads.
 
+### kilonotch/budget.py
+
+Error budget of kilonotch from the Forward-Euler pole equations (make budget).
+
+Poles. With finite-gain integrators the loop of kilonotch/loop.py becomes
+
+    v1[n+1] = M1 v1[n] + P1 (a (u[n] - y[n]) + r v2[n])
+    v2[n+1] = M2 v2[n] + P2 (x v1[n] + D v2[n])
+
+and the resonator's poles are the roots of
+
+    z^2 - (M1 + M2 + P2 D) z + M1 (M2 + P2 D) - P1 P2 R,    R = x r,
+
+which is z^2 - (2 + D) z + (1 - R + D) at M = P = 1 ("Switched-Capacitor
+Bandpass Delta-Sigma A/D Modulation at 10.7MHz", section "Filter structure").
+Each line of the budget is a change of r, x, D or of M, P; its notch (in % of
+fs/4) and radius come from the exact roots.
+
+Finite-gain integrator, by charge conservation. The summing node s sits at
+v_s = -v_o / A0; Ci is the integrating capacitor, Cp the parasitic on s, and
+branches C_k (Cin in all, top-plate wiring included) sample v_k on p2 with their
+top plates at ground and dump onto s on p1. The charge on s is the same at the
+end of p2 and at the end of p1:
+
+    Ci (v_s - v_o) + Cp v_s - sum C_k v_k = Ci (v_s' - v_o') + (Cp + Cin) v_s'
+
+so, with beta = Ci / (Ci + Cp + Cin) and beta_h = Ci / (Ci + Cp),
+
+    v_o' = M v_o + P sum (C_k / Ci) v_k
+    M = (1 + 1/(A0 beta_h)) / (1 + 1/(A0 beta))   ~ 1 - Cin / (A0 Ci)   (pole)
+    P = 1 / (1 + 1/(A0 beta))                     ~ 1 - 1 / (A0 beta)    (gain)
+
+Through p2 the output holds, whatever samples it: s is isolated, its charge fixed.
+
+kT/C. A branch C sampled on p2 and dumped on p1 leaves a charge of variance
+kT C on each phase, 2 kT C a cycle, white from 0 to fs/2. Integrator 1's
+charge q is an input charge: the input sees q / Ca0. Integrator 2's charge
+moves v2 by q / Ci2, which the loop takes as an input of
+q (z - 1) Ci1 / (Ca0 Cx), |z - 1| = sqrt(2) at fs/4. The two sides are
+independent and add. In band: 200 kHz of the 10 MHz from 0 to fs/2. 0 dBFS is
+a sine of 0.5 V differential amplitude (0.125 V^2).
+
+OTA noise (a hand ESTIMATE; docs/noise.md has the one from .noise). Input
+noise 8 kT gamma nf / gm differential; its halves are opposite, a quarter of
+it on each. Integrating, the summing node follows it within beta gm / C_L and
+leaves Cin v_s on the branches: var(v_s) = gamma nf kT beta / (2 C_L) a side.
+Holding, the output carries it over beta_h and the next branch samples C v_o:
+var(v_o) = gamma nf kT / (2 beta_h C_L). The two sides' charges are opposite,
+so their difference has 4 x a side's variance (kT/C's are independent: 2 x).
+Cp is the summing node's measured capacitance (ota_swing's cp1, cp2 at ff_hot,
+mostly the OTA's input Cgg). At ff_hot and 62.09 fF it reads 1.90 dB under
+.noise's -60.77 dBFS (make budget prints the difference), each term 1.6 to
+2.8 dB under. Two approximations are left: gamma nf (the first cut's gamma 2/3
+and nf 2.81 give the sinks 48 % of the noise, where .noise gives them 63 to
+67 %) and the single pole at beta gm / C_L.
+
+Run: python3 -m kilonotch.budget [--unit-ff FF] [--ota-share X]  (default: the drawn unit)
+
 ### kilonotch/crossings.py
 
 Each block's shortest bench at the crossings of the specification's ranges.

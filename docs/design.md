@@ -25,17 +25,20 @@ so every Ci holds vcm - vcmi and no differential charge (finding 6). The unit is
 Fully differential folded cascode. Input pair pfet_01v8_lvt at vcmi = 0.60 V: a plain pfet
 needs 1.1 to 1.25 V of source-gate voltage and has no headroom at 1.71 V (finding 2). The
 output common mode (0.90 V) is set through cmc, the top sources' gate, by kn_cmfb; kn_bias's
-vbcm is the level of cmc at which the OTA's currents balance. Currents: tail 520 uA, sinks
-390 uA, output branches 130 uA a side: 0.78 mA from vdd, 1.3 times the first cut, for A2's
-settling into the 72 fF units. Sizes from the gm/ID tables (kilonotch/tables.py, 5 um
-fingers, |VDS| = 0.9 V); each finger matches a finger of kn_bias's mirrors, so every mirror
-ratio is a finger count (10 uA a finger). Gain = Gm (Rn || Rp), Rn = (gm + gmb) ro of the
-nmos cascode times (ro pair || ro sink): the lengths of pair (0.6 rather than 0.35, gm/gds
-31 against 17), sinks (2) and cascodes (1) are set by Rn, about 1.4 MOhm for 69 dB. The
-pair's Cgg (about 0.56 pF a device) enters each integrator's feedback factor with the core's
-capacitors. The nmos cascodes' Cgg/gm (192 ps) keeps the folding-node pole well above the
-loops' crossovers (80 to 270 MHz). The top sources' V_SD of about 0.25 V lets an output rise
-to 1.15 V at 1.71 V with its cascode still saturated.
+vbcm is the level of cmc at which the OTA's currents balance. Currents: tail 600 uA, sinks
+400 uA, output branches 100 uA a side: about 0.8 mA from vdd. Sizes from the gm/ID tables
+(kilonotch/tables.py, |VDS| = 0.9 V); every mirror ratio with kn_bias is a finger count.
+Gain = Gm (Rn || Rp), Rn = (gm + gmb) ro of the nmos cascode times (ro pair || ro sink): the
+lengths of sinks (2) and cascodes (1) are set by Rn. Noise set the rest (docs/noise.md): the
+kit's nfet_01v8 carries about 2.3 times 4kT gm of drain noise against about 1 for the pfets,
+so the sinks run at gm/ID 6.3 (40 fingers of 2.0 um) and the output branches at 100 uA, which
+leaves the sinks half of the OTA's noise instead of two thirds; the pair's L is 0.5, not 0.6
+(less gate capacitance on the summing node, more beta while an integrator holds). This
+cost 1.5 dB of gain (worst 62.35 dB, ss_hot, against the 60 dB row) and bought 1.7 dB of
+noise and 1.2 ns of A2's settling at ss_hot (three recorded attempts: signoff/pending,
+noise_estimate). The nmos cascodes' Cgg/gm keeps the folding-node pole well above the loops'
+crossovers (80 to 270 MHz). The top sources' V_SD of about 0.25 V leaves an output room to
+rise with its cascode still saturated.
 
 ### kn_cmfb
 Switched-capacitor common-mode feedback, its own leaf so that the ota bench can put its
@@ -56,10 +59,10 @@ dependence ibias -> vbpc, vbp -> vbnc -> vbn -> vbcm. Mirrors that set OTA curre
 wide-swing cascoded so that each reference device sees the V_DS of the OTA device it copies,
 with the OTA's finger widths. vbpc puts the OTA's pmos cascode sources about 0.25 V under
 vdd; vbnc puts the folding nodes at 0.30 (ss_cold) to 0.39 V (ss_hot). vbcm copies one OTA
-output branch at 1/10 (a sink and its cascode less half a tail leaves one top-source finger,
-wide-swing connected). Left: the OTA tail's V_SD is 0.3 to 0.8 V against this mirror's
-0.3 V, so the output common mode sits 5 to 16 mV high. 80 uA from vdd at tt, 100 uA with
-ibias.
+output branch at 1/10 (4 sink fingers and their cascode, less 3 tail fingers, leave one
+top-source finger, wide-swing connected). Left: the OTA tail's V_SD differs from this
+mirror's, so the output common mode sits a few mV high. About 80 uA from vdd at tt, 100 uA
+with ibias.
 
 ### kn_comparator
 StrongARM latch and a NOR SR latch. It evaluates while the strobe is high and precharges

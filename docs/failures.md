@@ -159,3 +159,25 @@ to 1.10 times), a 60 uA rising ramp, four copies of the reference diode in the l
 and a stiffer sensing stage: 1.766 .. 1.858 ns and 0.895 .. 0.949 ns over the same samples
 (2026-12-22 00:02 and 00:03 UTC), rows nonoverlap_max_mismatch and nonoverlap_min_mismatch.
 kn_clkgen draws about 0.22 mW more at tt.
+
+## Thermal noise over the architecture's budget (kn_ota, kn_core)
+Cause: make budget's hand estimate of the OTAs' noise added the two halves of each OTA's
+differential noise as if independent (they are opposite: twice the power), took the
+summing node's parasitic as 0.59 pF where the ota_swing deck measures 0.83 to 0.88 pF
+(mostly the input pair's gate), and gave the sinks too small a noise factor. The estimate
+from .noise (model/ota_noise.sp, docs/noise.md) reads -59.19 dBFS in 200 kHz at ff_hot, 85
+C, against the -64 dBFS budget (signoff run of the model bench, 2026-12-22 02:31 to 03:00
+UTC); the OTAs give 2.3 times the kT/C, the nmos sinks two thirds of it. Fix: not found
+within the power row; the attempts are in signoff/pending (noise_estimate). The rows that
+noise bears on hold: the model's peak SNDR with this noise is 52.0 dB at the worst corner.
+
+## dout checked too early after the reset synchroniser (benches/cosim_demo.sp)
+Cause: with rst_n released through two flops, dout leaves reset at the second falling edge,
+so the deck's check of dout against comp from the first rising edge after the release
+counted two mismatches (signoff sim of cosim_demo at tt, 2026-12-22 01:55 UTC). Fix: the
+check starts one cycle later after each release.
+
+## kn_ctrl's asynchronous reset lost at 1 ns in Verilator (model/kn_model_top.sv)
+Cause: a falling rst_n at 1 ns did not fire kn_ctrl's asynchronous reset under Verilator,
+though it did under Icarus. Fix: the model's top clocks one falling edge in reset before
+cycle 0.

@@ -17,7 +17,7 @@ build/signoff/kilonotch/report.json.
 | 4 | Control edges land inside p1 | kn_dac latches loop_en, kick (and q) and kn_core latches rst_int, each transparent only during p2; kn_ctrl launches rst_int, loop_en and kick from falling-edge registers (second review, case 1 below); kn_ctrl acts in the ringdown and modulator decks through d_cosim | the ringdown bench's kick_ratio (the kick's step in v1 against Cb0 x vref / Ci1) at every corner, row kick_charge; the dac bench's late-edge cases (dac_errors = 0); benches/cosim_demo.sp (kick one cycle, edges 1 ns after clk falls) | shown |
 | 5 | The ota bench has no DC operating point | kn_cmfb is its own leaf; the ota bench replaces it by its continuous equivalent, gives each capacitor-only node a DC path and breaks the loop with a Tian probe | the ota bench prints out_cm and tail_vsd beside gain_db and pm_deg; the cmfb bench, a clocked transient of the switched-capacitor CMFB, row cmfb_settling. The DC paths are 1 GOhm, not 1 TOhm: through 1 TOhm the switches' junction leakage (about 0.2 pA) pulled the summing nodes to 0.83 V and read tail_vsd falsely low; 1 GOhm leaves 0.2 mV of error and is still open at crossover, where Ci is about 4 kOhm | shown |
 | 6 | Reset shorted Ci, forcing the OTA inputs to 0.9 V | kn_core's reset ties each summing node to vcmi and shorts each OTA's outputs; the kick comes 8 cycles after reset is let go; the fit starts at kick + 4 | the ringdown and modulator post scripts print sum1_cm_v and sum2_cm_v one cycle after reset is let go, rows reset_common_mode_1 and _2 (0.55 to 0.65 V); the ringdown fit starts at the kick + 4 cycles | shown |
-| 7 | Noise budget of -70 dBFS was unreachable | integrator 2 at twice the scale (Ci2 8, Cx 16, Cd 16 units) in kn_core; the unit sized by make budget at the low-capacitance corner and 85 C: 72 fF | make budget (kilonotch/budget.py, docs/budget.md) prints each branch's kT/C referred through its own path (integrator 2 by 2.83 at fs/4): at 72 fF kT/C alone is -64.34 dBFS at the low-capacitance corner, 85 C (run 2026-12-21 23:40 UTC); the OTAs' share is a hand estimate until .noise (next issue) | kT/C shown; total pending (signoff/pending: noise_estimate) |
+| 7 | Noise budget of -70 dBFS was unreachable | integrator 2 at twice the scale (Ci2 8, Cx 16, Cd 16 units) in kn_core; the unit sized by make budget at the low-capacitance corner and 85 C: 72 fF | make budget prints each branch's kT/C referred through its own path (-64.34 dBFS at ff_hot, 85 C); the model bench takes the OTAs' noise from .noise at each corner (model/ota_noise.sp, kilonotch/modelparams.py; an estimate, labelled so, docs/noise.md) and gives the model its noise: total -59.19 dBFS at ff_hot and -60.96 at ss_hot (signoff run, 2026-12-22 02:31 to 03:00 UTC), over the -64 dBFS budget; with it the model's peak SNDR is 52.0 dB at the worst corner (row sndr_peak, 44 dB) | kT/C shown; total over budget (signoff/pending: noise_estimate) |
 | 8 | Notch allocation did not add up; parasitic line had no unit | budget lines re-cut (make budget prints each, per fF too); the drawn core's top plates carry identical stubs into the gaps between units, tracks only in the gaps, a vss frame on every plate's rim | the core's ratio row (kilonotch_core, effective Cd/Ci2, Cx/Ci2, Cr/Ci1 by charge) within 0.16 % at every corner, with the raw couplings printed beside it (top2 to out2 0.09 fF, sum2 to out2 1.23 fF a side, top2 to the other side's Cd plate 0); notch_error judged with the extracted core in the whole modulator at every corner (README, results) | shown |
 | 9 | CI time over its aim | ring-downs of 80 cycles, the modulator 32 + 256 cycles; KLU and a 0.5 ns step ceiling; the drawn core's switches one finger a device (two in integrator 2), so its extraction holds 84 transistors where the schematic has 60 | the README's notes on running: 1.82 and 1.91 CPU-seconds a transistor cycle of the tt ring-down and modulator before the extracted core, 1.95 and 1.93 after (2026-12-21); `.ci/run` on a clean clone 1237 s on 8 cores (2026-12-22 00:18 UTC), within the 30-minute aim; about 50 minutes estimated on 2 cores | shown on 8 cores |
 
@@ -32,7 +32,7 @@ signoff/pending; at the modulator's -6 dBFS the loop gives 0.340 V.
 
 | # | case | outcome | what was done | test or run |
 |---|---|---|---|---|
-| 1 | Control outputs change just as the p2 latches that take them are closing: launched on the rising clk edge, which ends p2, a change races the latch's close, so a kick can last two p1 phases or none | fixed | rtl/kn_ctrl.sv launches rst_int, loop_en and kick from registers on the falling clk edge: they change at the start of p2 (1 ns after clk falls in the d_cosim decks, kn_ctrl's time precision) and are stable for the rest of p2 before the latches close. kn_dac and kn_core take them through p2-transparent latches, so they act from the next p1 | row kick_charge (kick_ratio 0.97 to 1.03 at every corner: a kick of two p1 phases reads 2, none reads 0); benches/cosim_demo.sp prints kick_cycles = 1 and the edges' times after clk falls; the dac bench's late-edge cases. The constraint of these outputs against p2's closing edge in the flow comes with kn_ctrl's flow (signoff/pending: logic_flow) |
+| 1 | Control outputs change just as the p2 latches that take them are closing: launched on the rising clk edge, which ends p2, a change races the latch's close, so a kick can last two p1 phases or none | fixed | rtl/kn_ctrl.sv launches rst_int, loop_en and kick from registers on the falling clk edge: they change at the start of p2 (1 ns after clk falls in the d_cosim decks, kn_ctrl's time precision) and are stable for the rest of p2 before the latches close. kn_dac and kn_core take them through p2-transparent latches, so they act from the next p1 | row kick_charge (kick_ratio 0.97 to 1.03 at every corner: a kick of two p1 phases reads 2, none reads 0); benches/cosim_demo.sp prints kick_cycles = 1 and the edges' times after clk falls; the dac bench's late-edge cases. flow/kn_ctrl.sdc constrains rst_int, loop_en and kick against p2's closing edge (settled 5 ns before clk rises, unchanged for 3 ns after it; docs/logic.md), and the stock OpenROAD flow routes and times kn_ctrl at the kit's slow and fast corners with a 5 % derate: rows logic_routing and logic_slack (logic_flow); logic_tb checks the kick's single cycle around the model, and catches the planted two-cycle kick (kick_length) |
 
 
 ## Review of the first landing
@@ -55,4 +55,4 @@ budget at both; the row's 20 ns at ss_cold is judged by the sign-off.
 | 14 | The planted Cd slip stops biting once the core is judged from its layout | the slip is planted in circuit/kn_core.units, the unit map that kilonotch/gen_core.py (schematic) and layout/kn_core.py (layout) both read, with `make layout` as the fault's build | the sign-off's faults check: cd_extra_unit caught by kilonotch_core's ratio_cd_ci2 (+6.26 %) and by kilonotch's notch_error, both through the drawn core | shown |
 | 15 | A 6 x 6 um unit site breaks the MIM spacing rules | the pitch comes from the rules in the script (capm.2b, capm.11, capm.8 with via2.4's growth, m3 and via enclosures), asserted before the GDS is written: 7.65 x 7.60 um for the 5.85 um capm of the 72 fF unit; bottom plates picked up through a via2 tab and a met2 bar onto met1 tracks under the array, no met3 between units | zero DRC errors in the kit's KLayout deck and Magic's full rules (kilonotch_core, drc) | shown |
 | 16 | The sum2 to out2 coupling figure misreads the notch | kn_core's row is the effective Cd/Ci2, Cx/Ci2 and Cr/Ci1 by charge over clocked cycles (benches/core_ratio.sp), each within 0.16 %; the raw couplings are printed beside it (benches/core_ratio_post.py) | kilonotch_core's rows ratio_cd_ci2, ratio_cx_ci2, ratio_cr_ci1 at every corner | shown |
-| 17 | kT/C at the low-capacitance corner | make budget sizes the unit there: 50 fF gave -62.71 dBFS of kT/C alone at 85 C (the architecture's -63.3 was at 27 C), so the unit is 72 fF | make budget's noise table (docs/budget.md); the estimate from .noise comes with the model (next issue) | kT/C shown; total pending |
+| 17 | kT/C at the low-capacitance corner | make budget sizes the unit there: 50 fF gave -62.71 dBFS of kT/C alone at 85 C (the architecture's -63.3 was at 27 C), so the unit is 72 fF | make budget's noise table (docs/budget.md); the estimate from .noise at ff_hot: kT/C -64.34, OTAs -60.77, total -59.19 dBFS (finding 7) | kT/C shown; total over budget |
