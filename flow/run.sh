@@ -1,5 +1,4 @@
 #!/bin/sh
-# kn_ctrl through the kit's stock OpenROAD flow, then its slack at both corners: flow/run.sh [WORK], from the project's root.
 set -eu
 work=${1:-${SIGNOFF_DIR:?give a work folder}}
 mkdir -p "$work"

@@ -84,16 +84,17 @@ def characteristics(rows, values, run_id):
     for row in rows:
         vals = values.get(row["name"])
         bench = row["figure"].split(".")[0]
+        about = row["about"].replace("|", "\\|")
         if not vals:
-            out.append(f"| {row['about']} | {limit_text(row)} | | not measured | | "
+            out.append(f"| {about} | {limit_text(row)} | | not measured | | "
                        f"{row.get('unit', '')} | | {SOURCE.get(bench, bench)} | {run_id} |")
             continue
         v = [x for _, x in vals]
-        typ = [x for w, x in vals if w == "tt"]
-        where = sorted({w.split(",")[0] if "sigma" not in w else w for w, _ in vals},
+        typ = [x for w, x in vals if w.split()[0].rstrip(",") == "tt" and "sigma" not in w]
+        where = sorted({w if "sigma" in w else w.split()[0].rstrip(",") for w, _ in vals},
                        key=lambda w: CORNERS.index(w) if w in CORNERS else 9)
         stretch = " (stretch)" if row.get("stretch") else ""
-        out.append(f"| {row['about']}{stretch} | {limit_text(row)} | {fmt(min(v))} | "
+        out.append(f"| {about}{stretch} | {limit_text(row)} | {fmt(min(v))} | "
                    f"{fmt(typ[0]) if typ else ''} | {fmt(max(v))} | {row.get('unit', '')} | "
                    f"{', '.join(where)} | {SOURCE.get(bench, bench)} | {run_id} |")
     return out
@@ -108,14 +109,30 @@ def model_runs():
     return runs
 
 
-def plot_ringdown(path):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
+
+
+def save(plt, fig, path):
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def need(path):
+    if not path.exists():
+        sys.exit(f"datasheet: {path} is missing: run `make test` (signoff run) first")
+
+
+def plot_ringdown(path):
+    plt = pyplot()
     from kilonotch.waves import read_wrdata
     src = RUNS / "kilonotch" / "spec" / "ringdown" / "tt" / "ringdown.txt"
-    if not src.exists():
-        return None
+    need(src)
     t, w = read_wrdata(src, ["clk", "rst_int", "kick", "v1", "v2", "cm1", "cm2"])
     fig, ax = plt.subplots(figsize=(6, 2.6), dpi=100)
     ax.plot(t * 1e6, w["v1"], lw=0.6, label="v1")
@@ -124,16 +141,11 @@ def plot_ringdown(path):
     ax.set_ylabel("V (differential)")
     ax.set_title("Ring-down at tt, extracted core")
     ax.legend(loc="upper right", fontsize=7)
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
-    return path
+    return save(plt, fig, path)
 
 
 def plot_notch(values, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
     vals = dict(values.get("notch_error", []))
     mm = [x for _, x in values.get("notch_error_mismatch", [])]
     fig, ax = plt.subplots(figsize=(5, 2.6), dpi=100)
@@ -148,19 +160,13 @@ def plot_notch(values, path):
     ax.set_ylabel("% of fs/4")
     ax.set_title("Notch error, ring-down, extracted core")
     ax.legend(fontsize=7, loc="upper right")
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
-    return path
+    return save(plt, fig, path)
 
 
 def plot_loop(path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
     src = RUNS / "kilonotch" / "spec" / "ota" / "tt" / "loop_p1.txt"
-    if not src.exists():
-        return None
+    need(src)
     d = np.loadtxt(src)
     fig, ax = plt.subplots(2, 1, figsize=(5, 3.6), dpi=100, sharex=True)
     for k, name in ((1, "A1"), (5, "A2")):
@@ -172,10 +178,7 @@ def plot_loop(path):
     ax[1].set_xlabel("Hz")
     ax[0].legend(fontsize=7)
     ax[0].set_title("OTA loop gain, integrate phase, tt")
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
-    return path
+    return save(plt, fig, path)
 
 
 def demoted(lines, top):
@@ -222,6 +225,8 @@ def main():
     md += characteristics(core_rows, core_values, "R2")
     if models:
         md += ["", "## Model figures at each corner (R1, bench model)", "",
+               "Parameters from block simulations at the corner (param_* in the bench's output);",
+               "noise_* are an ESTIMATE from .noise and analytic kT/C (design notes, Thermal noise).", "",
                "| figure | " + " | ".join(models) + " |", "|---|" + "---|" * len(models)]
         keys = [k for k in next(iter(models.values()))["figures"]]
         for k in keys:

@@ -1,5 +1,4 @@
 #!/bin/sh
-# kn_ctrl's Icarus benches: run.sh tb (logic_tb) or run.sh reset (logic_reset), from the project's root.
 set -eu
 case "${1:-}" in
     tb)    top=kn_ctrl_tb;       srcs="tests/logic/kn_ctrl_tb.sv rtl/kn_ctrl.sv model/kn_model.sv"; figure=failures ;;

@@ -25,7 +25,7 @@ at +-j.
        ^                                       |
        +---- Cb0 bottom plates <--- kn_dac <---+ (loop_en, kick)
    clk -> kn_clkgen -> p1 p1d p2 p2d (+ bars), strobe   rst_int -> kn_rstlatch -> kn_core
-   kn_ctrl (RTL): rst_n, ringdown -> rst_int, loop_en, kick (falling clk edge), dout
+   kn_ctrl (RTL): rst_n (two-flop release), ringdown -> rst_int, loop_en, kick (falling clk edge), dout
 ```
 
 Per cycle (p1 = clk high, then p2), with v = out_p - out_n and u, y in full-scale units
@@ -43,26 +43,40 @@ units, 120 in all, each its own instance, in a common-centroid array with a ring
 ## Results
 
 Run: `.ci/run` on a clean clone of main with the shared folder beside it (CI=true, an
-empty HOME), 2026-12-22 00:18 to 00:39 UTC, 1237 s on 8 cores, on commit 4ea61e8 (the
-circuits as they stand; later commits change only docs). kn_core is judged from its
-layout: `make layout` draws it, the sign-off extracts it (C only) and every bench of the
-modulator simulates that extraction; the other blocks are schematics (the sign-off's table
-calls such rows "met on the schematic" for that reason). Verdicts: kilonotch_core SIGNOFF
-PASS (DRC, LVS, extraction, ratio rows, both planted faults caught); kilonotch SIGNOFF
-OPEN: every row built is met, and the 6 rows whose benches come with the next issue (model
-and logic) are in signoff/pending.
+empty HOME), 2026-12-22 03:24 to 03:53 UTC, 1730 s on 8 cores, on commit 182cc8f.
+kn_core is judged from its layout: `make layout` draws it, the sign-off extracts it (C
+only) and every bench of the modulator simulates that extraction; the other blocks are
+schematics (the sign-off's table calls such rows "met on the schematic" for that reason).
+Verdicts: kilonotch_core SIGNOFF PASS (DRC, LVS, extraction, ratio rows, both planted
+faults caught); kilonotch SIGNOFF PASS (every row of the specification and of the project,
+the three planted faults caught). docs/datasheet.md has every row with its min, typical and
+max, and the main curves.
 
 | row (the specification's) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| notch error, ring-down, extracted core, % of fs/4 | -1 .. 1 | -0.182 | -0.150 | -0.177 | -0.162 |
-| notch error, 10 mismatch samples at tt, mean -+ 3 sigma | -1 .. 1 | -0.233 .. -0.137 | | | |
-| pole radius, ring-down, extracted core | 0.990 .. 1.005 | 0.9989 | 0.9990 | 0.9985 | 0.9984 |
-| -6 dBFS tone at 5.05 MHz, 256 cycles, error against \|STF\| = 1, dB (extracted core) | -1 .. 1 | 0.006 | 0.012 | -0.030 | -0.046 |
-| power, bias current included, mW (extracted core) | <= 4.5 (tt) | 3.53 | | | |
-| OTA DC gain, worst of 4 loadings and +-0.5 V output, dB | >= 60 | 67.4 | 68.6 | 63.9 | 65.9 |
-| OTA phase margin, worst of 4 loadings, deg | >= 60 | 74.4 | 77.6 | 79.5 | 71.7 |
-| A2 settling to 0.1 % of a 0.5 V step, ns | <= 20 (ss_cold) | | 14.3 | | |
-| peak SNDR (model), model agreement, logic rows | | not built yet | | | |
+| notch error, ring-down, extracted core, % of fs/4 | -1 .. 1 | -0.195 | -0.154 | -0.179 | -0.181 |
+| notch error, 10 mismatch samples at tt, mean -+ 3 sigma | -1 .. 1 | -0.248 .. -0.147 | | | |
+| pole radius, ring-down, extracted core | 0.990 .. 1.005 | 0.9987 | 0.9990 | 0.9982 | 0.9980 |
+| -6 dBFS tone at 5.05 MHz, 256 cycles, error against \|STF\| = 1, dB (extracted core) | -1 .. 1 | -0.049 | 0.012 | -0.029 | -0.047 |
+| power, bias current included, mW (extracted core) | <= 4.5 (tt) | 3.62 | | | |
+| OTA DC gain, worst of 4 loadings and +-0.5 V output, dB | >= 60 | 65.9 | 67.6 | 62.3 | 64.0 |
+| OTA phase margin, worst of 4 loadings, deg | >= 60 | 74.7 | 75.6 | 80.4 | 71.7 |
+| A2 settling to 0.1 % of a 0.5 V step, ns | <= 20 (ss_cold) | | 13.3 | | |
+| peak SNDR in 200 kHz, model, dB (level of the peak, dBFS) | >= 44 (stretch 48) | 53.1 (-1) | 54.0 (-0.5) | 53.3 (-0.5) | 53.1 (-0.5) |
+| model notch less transistor notch, % of fs/4 | -0.2 .. 0.2 | 0.074 | 0.059 | 0.050 | 0.050 |
+| IM3, two -12 dBFS tones, model, dBFS (stretch) | <= -60 | -69.8 | -66.3 | -73.1 | -69.7 |
+| kn_ctrl: logic_tb failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
+| kn_ctrl: routing violations, worst slack (slow and fast, 5 % derate), ns | 0, >= 0 | 0, 0.168 (hold, fast) | | | |
+
+The model (model/kn_model.sv in Verilator) takes its parameters at each corner from the
+block simulations the model bench runs there: the extracted core's charge ratios, the OTAs'
+gain against output swing and summing-node capacitance, A2's settling, the comparator's
+offset, and noise from .noise of the OTAs with each branch's kT/C (an estimate). Its notch
+(-0.120 .. -0.094 %) sits 0.05 to 0.07 % of fs/4 above the transistors' ring-down at the
+same corner; its SNDR at -6 dBFS is 44.8 to 45.5 dB. The thermal noise estimate, total in
+200 kHz, is -62.54 (tt), -65.01 (ss_cold), -62.60 (ss_hot) and -60.90 dBFS (ff_hot): at 85
+C over the architecture's -64 dBFS budget by up to 3.1 dB (docs/noise.md; signoff/pending:
+noise_estimate, three attempts recorded; the SNDR rows hold with it).
 
 The drawn core alone (kilonotch_core, same run): effective Cd/Ci2, Cx/Ci2 and Cr/Ci1 by
 charge over clocked cycles within 0.043 % of 2, 2 and 1 at every corner (limit 0.16 %);
@@ -71,16 +85,23 @@ to the other side's Cd plate 0; 113.4 x 178.7 um (0.020 mm^2), 120 units of 72 f
 dummies, 30 transmission gates. Its picture is docs/kn_core_layout.png.
 
 The project's own rows (unlocked), worst over the corners of the same run: largest states
-at -6 dBFS |v1| 0.322 V and |v2| 0.364 V (<= 0.38 and 0.50); kick charge 0.998 of Cb0 x vref
-(0.97 .. 1.03); summing nodes' common mode at reset release 0.582 .. 0.596 V; OTA tail V_SD
->= 0.308 V; CMFB settles in 5 cycles; switch Ron <= 897 Ohm at ss_cold; non-overlap 0.937 ..
+at -6 dBFS |v1| 0.322 V and |v2| 0.363 V (<= 0.38 and 0.50); kick charge 0.998 of Cb0 x vref
+(0.97 .. 1.03); summing nodes' common mode at reset release 0.586 .. 0.595 V; OTA tail V_SD
+>= 0.329 V; CMFB settles in 5 cycles; switch Ron <= 897 Ohm at ss_cold; non-overlap 0.937 ..
 1.815 ns (0.8 .. 2) and phase lag 0.357 .. 0.420 ns (0.3 .. 0.8) at -40 and 85 C, and over
 10 mismatch samples the largest 1.893 ns (mean + 3 sigma, ss -40 C) and the smallest 0.870 ns
 (mean - 3 sigma, ff -40 C); edges <= 0.097 ns; comparator decision <= 0.95 ns, offset sigma
-4.6 mV (10 samples); DAC plates settle in <= 0.78 ns with no wrong level. The planted Cd slip
-(one unit too many a side, in the unit map) was caught by both configurations through the
-drawn core, and the unit wired to the wrong net by LVS. The crossings of the
-specification's ranges are in docs/corners.md, the error budget in docs/budget.md.
+4.6 mV (10 samples); DAC plates settle in <= 0.78 ns with no wrong level; kn_ctrl in
+ngspice: reset 8 cycles, one kick, edges 0.99 ns after clk falls. Overload: the whole circuit
+at tt, 26 cycles at +3 dBFS then -6 dBFS, is back within its states' rows 7 cycles after the
+input returns, and the last 96 cycles' tone is 0.054 dB from the ideal transfer; the model
+recovers in 11 to 17 cycles at every corner and converts as before after a ring-down and
+two resets (44.2 to 45.1 dB at -6 dBFS). Planted faults caught: the Cd slip (one unit too
+many a side, in the unit map) by both configurations through the drawn core, the unit
+wired to the wrong net by LVS, kn_bias's vbnc diode drawn 20 um long by sndr_peak (the
+model's peak SNDR 30.2 to 43.9 dB over the corners, its OTA gain from the block bench 19 to
+52 dB), and a two-cycle kick by logic_tb. The crossings of the specification's ranges
+are in docs/corners.md (with the first OTA), the error budget in docs/budget.md.
 
 ## Two commands
 
@@ -91,14 +112,22 @@ On a fresh machine, from the project's root:
 
 Each installs what it needs first: the Python packages of requirements.txt into
 build/pydeps (pip), kn_core's netlist from its unit map, kn_ctrl for d_cosim, and the drawn
-core (build/gds/kn_core.gds). `make test` is the test command; `.ci/run` runs it and prints
-signoff/pending. Other targets: `make layout` (draws kn_core with gdstk, its switches from
-Magic's kit generator, and writes docs/kn_core_layout.png), `make budget` (the error budget,
-docs/budget.md), `make crossings` (each block's bench at the crossings of the
-specification's ranges, docs/corners.md; outside CI), `make ringdown` (the opened loop at
-typical), `make corners` (the whole sign-off of the modulator), `make tables` (gm/ID tables
-under build/tables/), `make core` (checks that circuit/kn_core.spice is its generator's).
-`make spectrum` and `make datasheet` are not built yet and say so (signoff/pending).
+core (build/gds/kn_core.gds). `make test` is the test command; `.ci/run` runs it, then
+`make spectrum datasheet`, and prints signoff/pending. Other targets:
+
+- `make spectrum`: the model's 65536-point Hann spectra at tt and at the worst corner, and
+  SNDR against input level at every corner, into docs/plots/ (from the sign-off's last run of
+  the model bench, or one `signoff sim` of it a corner when there is none).
+- `make datasheet`: docs/datasheet.md with its plots, from the sign-off's last results (it
+  runs the sign-off first when there are none) and the design notes in docs/.
+- `make logic` (kn_ctrl's Icarus benches) and `make flow` (kn_ctrl through the stock
+  OpenROAD flow, into build/flow).
+- `make layout` (draws kn_core with gdstk, its switches from Magic's kit generator, and
+  writes docs/kn_core_layout.png), `make budget` (the error budget, docs/budget.md), `make
+  crossings` (each block's bench at the crossings of the specification's ranges,
+  docs/corners.md; outside CI), `make ringdown` (the opened loop at typical), `make corners`
+  (the whole sign-off of the modulator), `make tables` (gm/ID tables under build/tables/),
+  `make core` (checks that circuit/kn_core.spice is its generator's).
 
 ## Using it
 
@@ -106,7 +135,9 @@ What the benches give the IP, and what a user must give it (benches/sources.inc)
 from 1 kOhm or less a side (an IF amplifier's output); each reference pin (vrefp 1.15 V,
 vrefn 0.65 V, vcm 0.90 V, vcmi 0.60 V) from 100 Ohm or less with 10 pF to vss at the pin;
 clk 20 MHz at 50 % duty from a buffer (edges about 0.1 to 0.25 ns at the pin); 20 uA into
-ibias.
+ibias. The input must stay above about -30 dBFS: below about -35 dBFS the one-bit loop
+locks at a fixed point and the tone is lost (the model, docs/model.md; signoff/pending:
+low_level_lock).
 
 ## Tools
 
@@ -120,31 +151,37 @@ ibias.
   (sky130A, libs.tech/combined models).
 - Magic (the kit's device generator for the core's switches), netgen and KLayout, as the
   machine has them.
-- Icarus Verilog (iverilog, vvp): kn_ctrl acts in the transistor decks through d_cosim.
-- Python 3 with numpy, pytest and gdstk (requirements.txt), GNU make.
+- Icarus Verilog (iverilog, vvp): kn_ctrl acts in the transistor decks through d_cosim,
+  and its own benches run in it; Verilator runs the behavioural model.
+- OpenROAD-flow-scripts in $FLOW_HOME (platform sky130hd) for kn_ctrl's flow.
+- Python 3 with numpy, pytest, gdstk and matplotlib (requirements.txt), GNU make.
 
 ## Layout of the project
 
 - circuit/: one block a file, hand-written SPICE subcircuits with the reasons for their
   sizes beside the devices; kn_core.spice is written by kilonotch/gen_core.py from
-  kn_core.units (the unit map); kn_rstlatch.spice takes rst_int through a p2 latch onto
-  the core's reset gates; the top kn_modulator.spice, which the decks include.
+  kn_core.units (the unit map); the top kn_modulator.spice, which the decks include.
 - layout/kn_core.py: the gdstk script that draws kn_core from the same unit map, with
   kn_tg.tcl for Magic's device generator.
 - benches/: plain ngspice decks, with post scripts for the ring-down fit, the
-  demodulation and the core's raw couplings; sources.inc (the IP's surroundings);
-  ctrl_cosim.inc puts kn_ctrl into a deck.
+  demodulation, the overload recovery and the core's raw couplings; sources.inc (the IP's
+  surroundings); ctrl_cosim.inc puts kn_ctrl into a deck.
+- model/: kn_model.sv (the real-number model), kn_model_top.sv (kn_ctrl around it, for
+  Verilator), bench.py (the model bench: block decks at the corner, the transistor
+  ring-down, then the model), ota_swing.sp and ota_noise.sp (the model's OTA decks).
 - kilonotch/: measure.py (ring-down fit, quadrature demodulation, SNDR, IM3), loop.py
-  (the ideal loop equations), budget.py, crossings.py, tables.py, gen_core.py.
-- rtl/kn_ctrl.sv: the sequencer (reset 8 cycles, then convert, or ring-down with one
-  kick 8 cycles after reset).
+  (the ideal loop equations), model.py (runs the model and its figures), modelparams.py
+  (the model's parameters and the noise estimate from block figures), spectrum.py,
+  datasheet.py, budget.py, crossings.py, tables.py, gen_core.py.
+- rtl/kn_ctrl.sv: the sequencer; flow/: kn_ctrl's flow script, configuration and SDC.
 - signoff/: kilonotch.toml (the modulator: cells, benches, the project's own rows, faults),
   kilonotch_core.toml (the drawn core: DRC, LVS, extraction, its ratio row, faults), the
-  locked limits, pending (every unmet row and all not built yet).
-- tests/: pytest on synthetic cases in tests/cases/ (written by make_cases.py);
-  tests/faults/: planted faults.
-- docs/: review.md (the review table), failures.md (design failures, cause and fix),
-  budget.md, corners.md, kn_core_layout.png (written by `make layout`).
+  locked limits, pending (every unmet row and budget, with its reason).
+- tests/: pytest on synthetic cases in tests/cases/ (written by make_cases.py); tests/logic/:
+  kn_ctrl's Icarus benches; tests/faults/: planted faults.
+- docs/: datasheet.md (generated), design.md (design notes), model.md, noise.md, logic.md,
+  benches.md, code.md, review.md (the review table), failures.md (design failures, cause and
+  fix), budget.md, corners.md, plots/ and kn_core_layout.png.
 
 ## Notes on running
 
@@ -156,16 +193,17 @@ ibias.
   fingers a switch (240 transistors in the core, 23:02 UTC) 3.35 s a cycle of ring-down;
   with the drawn core as it is (84 transistors, 23:41 to 23:53 UTC, real sources) 156 CPU-s
   (1.95 s a cycle) and 556 CPU-s (1.93 s a cycle).
-- The whole CI run (above) took 1237 s on 8 cores: kilonotch_core about 1 minute, the
-  modulator's spec group 969 s (14 ring-downs, 4 modulator runs, every block bench and the
-  mismatch samples), then the planted fault's 4 ring-downs 208 s. The sign-off starts the
-  ring-downs first (the locked rows' order) and the modulator runs after them. On 2 cores
-  it would take roughly 50 minutes (an estimate from the CPU-seconds above: 18 ring-downs and
-  4 modulator runs come to about 85 CPU-minutes; not run).
-- A step ceiling of 1 or 2 ns instead of 0.5 ns moved the tt ring-down's notch by under
-  0.0005 % (and saved 7 and 15 % of its CPU), and 2 ns moved the tt modulator's STF error by
-  under 0.0001 dB (plain ngspice on the decks of a CI run with the four-finger core,
-  2026-12-21 23:27 to 23:52 UTC). It is not taken: the run is within its aim without it.
+- The whole CI run (above) took 1730 s on 8 cores: kilonotch_core about 1 minute, the
+  modulator's spec group 1180 s (18 ring-downs, 4 modulator runs, 4 model benches, the
+  overload run, every block bench, the mismatch samples, kn_ctrl's benches and flow), then
+  the three planted faults one after another, 461 s (the vbnc slip reruns the model bench at
+  every corner, the Cd slip the ring-down). The model bench costs about 300 CPU-s a corner,
+  most of it its transistor ring-down (run beside its block decks), and the model itself
+  about 2 CPU-s for all its records (65536 cycles each). The overload run, the longest of the
+  project's own benches, starts first among them.
+- The long decks take a 2 ns step ceiling (KLU): at tt the ring-down's notch moved by
+  0.0001 % of fs/4 from 0.5 ns and its mismatch bounds by 0.0003 %, for 9 % less CPU
+  (docs/benches.md).
 - While designing, run one bench at one corner: `signoff sim signoff/kilonotch.toml BENCH
   --corner tt` (add `--samples 0` to skip a row's mismatch samples). Runs land in
   build/signoff/kilonotch.sim.BENCH/.

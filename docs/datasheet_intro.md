@@ -52,6 +52,7 @@ Per cycle (p1 = clk high, then p2), v = out_p - out_n, u and y in full-scale uni
 | supply | 1.71 to 1.89 V |
 | temperature | -40 to 85 C |
 | clock | 20 MHz, 50 % duty, edges 0.1 to 0.25 ns at the pin |
+| input level | about -30 to 0 dBFS (0 dBFS = 0.5 V differential amplitude); below about -35 dBFS the loop locks and the tone is lost (model; What was not verified) |
 | corners judged | tt 1.80 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V 85 C; ff_hot 1.89 V 85 C (slow: resistors and capacitors high; fast: low) |
 
 ## What a user must provide

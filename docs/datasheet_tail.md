@@ -14,9 +14,10 @@
 - Mismatch: 10 fixed-seed samples of the whole circuit at tt (notch), of kn_clkgen at the
   slow and fast corners at -40 C, and 10 to 30 of the comparator's offset at tt; no
   mismatch run of the model or of the SNDR.
-- Below about -35 dBFS the one-bit loop can settle into an idle pattern without the
-  model's noise (docs/model.md); the usable input range was not measured on the
-  transistors.
+- Below about -35 dBFS the one-bit loop locks at a fixed point (bits all +1) and the tone
+  is lost, noise included (the model: SNDR -22 to -24 dB at -40 dBFS, 22 to 25 dB at -30
+  dBFS; docs/model.md, Low input levels). Use it from about -30 dBFS to 0 dBFS, with gain
+  ahead of it; no dither is built. The range was not measured on the transistors.
 - kn_ctrl was routed by the stock flow and timed at the kit's slow (ss, -40 C, 1.60 V) and
   fast (ff, -40 C, 1.95 V) Liberty corners; its routed netlist was not simulated, and the
   analog latches' setup inside its 5 ns margin is estimated from device sizes.

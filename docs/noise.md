@@ -59,8 +59,8 @@ sn1 and sn2 are all of each integrator's noise as white samples, kT/C and OTA.
   charges are correlated in fact.
 - kT/C is analytic, 2 kT C a cycle a side. The deck's "every source" notes count the
   switches as well, and they read that part 2 to 6 dB lower in these loadings. The
-  analytic figure is kept as the bound (the tt "every source" total is -61.8 dBFS, against
-  -60.9 with analytic kT/C).
+  analytic figure is kept as the bound (with the first OTA at tt, signoff sim 02:18 UTC, the
+  "every source" total read -61.8 dBFS against -60.9 with analytic kT/C).
 - The comparator, the references and clock jitter are not in it.
 - Poly resistors: circuit/ has no resistor at all (only MOSFETs and cap_mim_m3_1). The
   deck's 1 GOhm DC paths exist only in the bench and are set noisy=0. The 1 kOhm DAC-plate
@@ -68,56 +68,53 @@ sn1 and sn2 are all of each integrator's noise as white samples, kT/C and OTA.
 
 ## Results
 
-Commands, from a scratch worktree whose signoff/kilonotch.toml lists model/ota_swing.sp
-and model/ota_noise.sp as benches:
-`signoff sim signoff/kilonotch.toml ota_noise --corner C --samples 0`, and the same for
-ota_swing, comparator and settle; `signoff sim signoff/kilonotch_core.toml core_ratio
---corner C`. The figures are then collected into a JSON file and run through
-`python3 -m kilonotch.modelparams FIGURES.json --temp T`. Runs of 2026-12-22 between
-02:01 and 02:17 UTC, on the extracted core and the schematic OTAs.
+The model bench runs both decks at every corner (model/bench.py) and prints noise_dbfs,
+noise_ktc_dbfs and noise_ota_dbfs with the model's figures. CI's run on a clean clone,
+2026-12-22 03:24 to 03:53 UTC, commit 182cc8f (signoff run signoff/kilonotch.toml), extracted
+core and schematic OTAs; the terms below are kilonotch/modelparams.py's noise_rows on that
+run's block figures.
 
-| dBFS in 200 kHz | tt, 27 C (unit 72.05 fF) | ff_hot, 85 C (unit 62.09 fF) |
-|---|---|---|
-| kT/C, all branches | -65.77 | -64.34 |
-| OTAs | -62.62 | -60.77 |
-| of which A1 held, Cx samples | -67.94 | -65.77 |
-| A2 integrating | -68.82 | -67.48 |
-| A2 held, Cd samples | -69.23 | -67.12 |
-| A1 integrating | -71.22 | -69.93 |
-| A2 held, Cr samples | -72.21 | -70.12 |
-| **total (estimate)** | **-60.91** | **-59.19** |
-| model sn1, sn2 (uV rms) | 312.5, 662.5 | 374.1, 813.3 |
+| dBFS in 200 kHz | tt, 27 C (72.05 fF) | ss_cold, -40 C (82.86 fF) | ss_hot, 85 C (82.87 fF) | ff_hot, 85 C (62.09 fF) |
+|---|---|---|---|---|
+| kT/C, all branches | -65.77 | -67.49 | -65.63 | -64.34 |
+| OTAs | -65.34 | -68.63 | -65.59 | -63.51 |
+| A1 integrating | -73.45 | -76.44 | -73.73 | -72.12 |
+| A2 held, Cr samples | -75.19 | -78.69 | -75.41 | -73.10 |
+| A2 integrating | -71.21 | -73.98 | -71.28 | -69.85 |
+| A1 held, Cx samples | -70.91 | -74.73 | -71.32 | -68.73 |
+| A2 held, Cd samples | -72.22 | -75.67 | -72.46 | -70.10 |
+| cross terms (three) | below -99 | below -109 | below -101 | below -99 |
+| **total (estimate)** | **-62.54** | **-65.01** | **-62.60** | **-60.90** |
+| model sn1, sn2 (uV rms) | 272.2, 535.6 | 210.2, 397.4 | 271.9, 530.8 | 324.5, 652.0 |
 
-At ff_hot, 85 C, the total is 4.81 dB over the -64 dBFS bound. The OTAs dominate, at 2.3
-times the kT/C, and kT/C alone leaves only 0.34 dB. Inside each OTA the nmos sinks give
-63 to 67 % of its noise, the cascodes and top sources 15 to 20 %, and the input pair only
-17 to 18 %. That split comes from the per-device totals of one ff_hot .noise run.
+At 85 C the total misses the architecture's -64 dBFS by 1.40 dB (ss_hot) and 3.10 dB
+(ff_hot, low capacitance), where kT/C alone leaves 0.34 dB. The rows that noise bears on
+hold: the model's peak SNDR, with this noise in it, is 53.1 dB at ff_hot (row 44 dB,
+stretch 48 dB). signoff/pending (noise_estimate) lists the miss.
 
-Why make budget's hand estimate (-66.07 dBFS) is 5.3 dB low:
-1. It adds the two halves of the OTA's differential noise as if they were independent
-   (2 x the per-side charge). In fact they are opposite, which makes 4 x: 3 dB.
-2. The OTA input capacitance it assumed is too small. The summing node's parasitic
-   measures 0.83 pF at tt and 0.88 pF at ff_hot (ota_swing's cp1 1.44, 1.78 of Ci1),
-   against 0.59 pF, so beta in the holding phase is 0.36 to 0.41, not 0.49.
-3. The sinks' share exceeds its nf of 2.81.
+## Attempts
 
-## Proposed fix (no circuit changed)
+The first OTA (tail 520 uA, sinks 390 uA at gm/ID 11.6, 130 uA output branches, pair L 0.6)
+gave -59.19 dBFS at ff_hot (OTAs -60.77; signoff run of the model bench, 2026-12-22 02:31 to
+03:00 UTC). make budget's hand estimate had read the OTAs 5.3 dB lower: it added the two
+halves of the OTA's differential noise as if independent (they are opposite: 3 dB), took the
+summing node's parasitic as 0.59 pF where ota_swing measures 0.83 to 0.88 pF (cp1 1.44 to
+1.78 of Ci1), and gave the sinks too small a noise factor: the kit's nfet_01v8 carries about
+2.3 times 4kT gm of drain noise against about 1 for the pfets (one device at 10 uA, ff, 85 C,
+02:36 UTC), and the sinks gave two thirds of each OTA's noise. budget.py now takes the
+halves as opposite and the measured capacitance (docs/budget.md). Three attempts, each with
+the OTA's gain, phase margin, tail headroom at every corner and A2's settling at ss_cold and
+ss_hot (signoff sim with the extracted core, 02:30 to 03:12 UTC):
 
-- Make the sinks quieter. Run them at a lower gm/ID (about 6 instead of 11.6, L 2 kept,
-  narrower), or degenerate them with about 0.2 V across a poly resistor. Either cuts their
-  noise current by about 3 dB, or 1.7 dB off the OTA total. The cost is 0.15 to 0.2 V of
-  the folding nodes' headroom, which raises the outputs' lowest level by as much. If a
-  resistor goes in, check with .noise that it makes noise (tool traps), and add it to
-  the deck's device list.
-- Raise beta in the holding phase. An input pair of smaller gate area (Cp toward 0.5 Ci)
-  takes beta_p2 from 0.36 to about 0.6, which is about -2 dB on the three held terms. It
-  trades against gain (the pair's L 0.6 is there for gm/gds) and the 60 dB gain row.
-- Both together give about -61.0 dBFS at ff_hot (OTAs -63.7, kT/C -64.34). The last 3 dB
-  needs about twice the capacitance (unit about 145 fF) with the OTA currents doubled for
-  settling. That is about +2.5 mW, or 6 mW against the 4.5 mW power row (3.53 mW now).
+| attempt | total at ff_hot | worst gain | settling ss_cold / ss_hot | outcome |
+|---|---|---|---|---|
+| first OTA | -59.19 | 63.89 dB | 14.26 / 16.33 ns | |
+| 1: sinks at gm/ID 6.5 (2.0 um fingers) | -60.36 | 62.05 dB | 14.63 / 16.89 ns | met the rows; with vbnc raised as well, -60.24 but 49.4 dB at ss_hot |
+| 2: pair L 0.5 (less gate capacitance) | -59.50 | 62.93 dB | 13.84 / 15.77 ns | short of 1 dB; W 140 at L 0.6 read -58.72, worse |
+| 3: both, 100 uA output branches, 600 uA tail | -60.90 | 62.35 dB | 13.25 / 15.12 ns | taken (3.62 mW at tt) |
 
-With these figures, -64 dBFS at ff_hot is out of reach inside the power row in this
-topology. What the locked rows need is less. Adding -59.19 dBFS to the ideal loop's
-quantization noise (-53.84 dBFS at the -1 dBFS peak, make budget) gives a peak SNDR of
-about 51.7 dB, against the 44 dB row and the 48 dB stretch. At -6 dBFS it gives 43.5 dB.
-The model bench, with these sn1 and sn2, will show it.
+What is left is about 3 dB at ff_hot, half of it kT/C's own share: about twice the
+capacitance with the OTA currents doubled for settling, about 6 mW against the 4.5 mW
+power row. Attempt 2's second form shows the trade inside the OTA: more beta while an
+integrator holds cuts the held terms but raises the integrating ones about as much; the
+lever is the noisy devices' gm against the pair's.
