@@ -7,7 +7,7 @@ CONFIG := signoff/kilonotch.toml
 DEPS := build/pydeps/.installed
 export PYTHONPATH := $(CURDIR):$(CURDIR)/build/pydeps
 
-.PHONY: all deps tables netlist core rtl layout typ corners ringdown crossings budget test pytest results spectrum datasheet logic flow
+.PHONY: all deps tables netlist core rtl layout typ corners ringdown crossings budget test pytest results spectrum datasheet logic flow commit-stamp
 
 all: core rtl layout
 
@@ -64,6 +64,7 @@ pytest: deps
 
 # the README's test command: pytest, then signoff run whole on each configuration
 test: deps all pytest
+	@$(MAKE) --no-print-directory commit-stamp
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done
@@ -77,8 +78,14 @@ logic:
 flow:
 	sh flow/run.sh build/flow
 
+# the commit the sign-off's results come from, for the datasheet
+commit-stamp:
+	@mkdir -p build/signoff
+	@{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } | paste -sd' ' > build/signoff/commit.txt
+
 # the sign-off's results, run once if missing
 results: deps all
+	@test -f build/signoff/commit.txt || $(MAKE) --no-print-directory commit-stamp
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  test -f build/signoff/$$name/report.json || signoff run $$config || exit 1; \

@@ -1,7 +1,6 @@
 import csv
 import datetime
 import json
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -33,10 +32,6 @@ SOURCE = {
     "logic_reset": "RTL (Icarus)",
     "logic_flow": "OpenROAD flow",
 }
-
-
-def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
 
 def load_rows(config):
@@ -200,7 +195,9 @@ def main():
     core_values = load_values("kilonotch_core")
     verdict, when = run_line("kilonotch")
     core_verdict, core_when = run_line("kilonotch_core")
-    commit = git("rev-parse", "--short", "HEAD")
+    stamp = RUNS / "commit.txt"
+    need(stamp)
+    commit = stamp.read_text().strip()
     models = model_runs()
 
     plots = [plot_ringdown(PLOTS / "ringdown_tt.png"), plot_notch(values, PLOTS / "notch.png"),

@@ -575,8 +575,11 @@ with y held at +1 the states rest at v2 = +0.25 FS, v1 = -0.25 FS (a fixed point
 that keeps y = +1), and a tone moves v2 through the resonator by about
 2 a A / |P(e^jw)|, 0.16 FS for A = -40 dBFS at fs/4 + 49.7 kHz, too little to
 cross zero; a leaky resonator (radius < 1) makes the fixed point attracting.
-The specification has no row on low-level signals; the datasheet should state
-the range.
+The transistors do the same: the modulator deck at tt with a -40 dBFS tone holds
+dout at 1 from cycle 11 to the end of 120 cycles, v2 at +0.06 to +0.19 V (plain
+ngspice on the CI deck of commit 182cc8f, 2026-12-22 03:56 to 04:01 UTC). The specification
+has no row on low-level signals; the datasheet states the usable range
+(signoff/pending: low_level_lock).
 
 #### Not modelled
 
@@ -761,8 +764,10 @@ copy, 2026-12-22 02:08 UTC).
   mismatch run of the model or of the SNDR.
 - Below about -35 dBFS the one-bit loop locks at a fixed point (bits all +1) and the tone
   is lost, noise included (the model: SNDR -22 to -24 dB at -40 dBFS, 22 to 25 dB at -30
-  dBFS; docs/model.md, Low input levels). Use it from about -30 dBFS to 0 dBFS, with gain
-  ahead of it; no dither is built. The range was not measured on the transistors.
+  dBFS; docs/model.md, Low input levels). The transistors lock the same way: the modulator
+  deck at tt with a -40 dBFS tone holds dout at 1 from cycle 11 (plain ngspice, 120 cycles,
+  on the CI deck of commit 182cc8f, 2026-12-22 03:56 to 04:01 UTC). Use it from about -30
+  dBFS to 0 dBFS, with gain ahead of it; no cure is built (signoff/pending: low_level_lock).
 - kn_ctrl was routed by the stock flow and timed at the kit's slow (ss, -40 C, 1.60 V) and
   fast (ff, -40 C, 1.95 V) Liberty corners; its routed netlist was not simulated, and the
   analog latches' setup inside its 5 ns margin is estimated from device sizes.

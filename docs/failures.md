@@ -181,3 +181,14 @@ check starts one cycle later after each release.
 Cause: a falling rst_n at 1 ns did not fire kn_ctrl's asynchronous reset under Verilator,
 though it did under Icarus. Fix: the model's top clocks one falling edge in reset before
 cycle 0.
+
+## The loop locks below about -35 dBFS (the loop, kn_core's coefficients)
+Cause: with y held at +1 the Forward-Euler resonator rests at v2 = +0.25 FS, v1 = -0.25 FS,
+which keeps y at +1, and the resonator's leak makes that point attracting; a tone under
+about -35 dBFS moves v2 too little to cross zero, so the bits stay 1 and the tone is lost.
+The model at every corner (SNDR -22 to -24 dB at -40 dBFS; CI on a clean clone, commit
+182cc8f, 03:24 to 03:53 UTC) and the transistors at tt (dout 1 from cycle 11, a -40 dBFS
+tone, plain ngspice on CI's modulator deck, 03:56 to 04:01 UTC) both show it; the ideal loop
+equations too. Fix: none built. A pseudo-random dither at the quantizer did not break it in
+the loop equations (04:02 UTC) and cost 8 to 13 dB of peak SNDR. The datasheet gives the
+usable input range (about -30 to 0 dBFS); signoff/pending: low_level_lock.

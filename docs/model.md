@@ -145,8 +145,11 @@ with y held at +1 the states rest at v2 = +0.25 FS, v1 = -0.25 FS (a fixed point
 that keeps y = +1), and a tone moves v2 through the resonator by about
 2 a A / |P(e^jw)|, 0.16 FS for A = -40 dBFS at fs/4 + 49.7 kHz, too little to
 cross zero; a leaky resonator (radius < 1) makes the fixed point attracting.
-The specification has no row on low-level signals; the datasheet should state
-the range.
+The transistors do the same: the modulator deck at tt with a -40 dBFS tone holds
+dout at 1 from cycle 11 to the end of 120 cycles, v2 at +0.06 to +0.19 V (plain
+ngspice on the CI deck of commit 182cc8f, 2026-12-22 03:56 to 04:01 UTC). The specification
+has no row on low-level signals; the datasheet states the usable range
+(signoff/pending: low_level_lock).
 
 ## Not modelled
 
