@@ -43,7 +43,8 @@ units, 120 in all, each its own instance, in a common-centroid array with a ring
 ## Results
 
 Run: `.ci/run` on a clean clone of main with the shared folder beside it (CI=true, an
-empty HOME), 2026-12-22 03:24 to 03:53 UTC, 1730 s on 8 cores, on commit 182cc8f.
+empty HOME), 2026-12-22 04:03 to 04:27 UTC, 1454 s on 8 cores, on commit 95f78af (an
+earlier run on commit 182cc8f, 03:24 to 03:53 UTC, gave every figure equal).
 kn_core is judged from its layout: `make layout` draws it, the sign-off extracts it (C
 only) and every bench of the modulator simulates that extraction; the other blocks are
 schematics (the sign-off's table calls such rows "met on the schematic" for that reason).
@@ -193,14 +194,15 @@ low_level_lock).
   fingers a switch (240 transistors in the core, 23:02 UTC) 3.35 s a cycle of ring-down;
   with the drawn core as it is (84 transistors, 23:41 to 23:53 UTC, real sources) 156 CPU-s
   (1.95 s a cycle) and 556 CPU-s (1.93 s a cycle).
-- The whole CI run (above) took 1730 s on 8 cores: kilonotch_core about 1 minute, the
-  modulator's spec group 1180 s (18 ring-downs, 4 modulator runs, 4 model benches, the
+- The whole CI run (above) took 1454 s on 8 cores: kilonotch_core about 1 minute, the
+  modulator's spec group 971 s (18 ring-downs, 4 modulator runs, 4 model benches, the
   overload run, every block bench, the mismatch samples, kn_ctrl's benches and flow), then
-  the three planted faults one after another, 461 s (the vbnc slip reruns the model bench at
+  the three planted faults one after another, 393 s (the vbnc slip reruns the model bench at
   every corner, the Cd slip the ring-down). The model bench costs about 300 CPU-s a corner,
   most of it its transistor ring-down (run beside its block decks), and the model itself
   about 2 CPU-s for all its records (65536 cycles each). The overload run, the longest of the
-  project's own benches, starts first among them.
+  project's own benches, starts first among them (in the run on 182cc8f it started
+  last: 1730 s in all).
 - The long decks take a 2 ns step ceiling (KLU): at tt the ring-down's notch moved by
   0.0001 % of fs/4 from 0.5 ns and its mismatch bounds by 0.0003 %, for 9 % less CPU
   (docs/benches.md).

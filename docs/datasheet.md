@@ -81,8 +81,8 @@ Per cycle (p1 = clk high, then p2), v = out_p - out_n, u and y in full-scale uni
 
 | id | run | commit | finished | verdict |
 |---|---|---|---|---|
-| R1 | `signoff run signoff/kilonotch.toml` | 182cc8f | 2026-12-22 03:53 UTC | PASS |
-| R2 | `signoff run signoff/kilonotch_core.toml` | 182cc8f | 2026-12-22 03:25 UTC | PASS |
+| R1 | `signoff run signoff/kilonotch.toml` | 95f78af | 2026-12-22 04:27 UTC | PASS |
+| R2 | `signoff run signoff/kilonotch_core.toml` | 95f78af | 2026-12-22 04:04 UTC | PASS |
 
 ## Electrical characteristics
 
@@ -172,7 +172,7 @@ noise_* are an ESTIMATE from .noise and analytic kT/C (design notes, Thermal noi
 | modes_sndr_convert1_db | 45.46 | 45.04 | 44.83 | 45.05 |
 | modes_notch_pct | -0.1006 | -0.08007 | -0.1085 | -0.1063 |
 | modes_sndr_convert2_db | 44.67 | 45.07 | 44.95 | 44.25 |
-| model_cpu_s | 1.99 | 1.8 | 1.97 | 1.84 |
+| model_cpu_s | 1.79 | 1.76 | 1.75 | 1.71 |
 
 ## Curves
 

@@ -19,7 +19,7 @@ build/signoff/kilonotch/report.json.
 | 6 | Reset shorted Ci, forcing the OTA inputs to 0.9 V | kn_core's reset ties each summing node to vcmi and shorts each OTA's outputs; the kick comes 8 cycles after reset is let go; the fit starts at kick + 4 | the ringdown and modulator post scripts print sum1_cm_v and sum2_cm_v one cycle after reset is let go, rows reset_common_mode_1 and _2 (0.55 to 0.65 V); the ringdown fit starts at the kick + 4 cycles | shown |
 | 7 | Noise budget of -70 dBFS was unreachable | integrator 2 at twice the scale (Ci2 8, Cx 16, Cd 16 units) in kn_core; the unit sized by make budget at the low-capacitance corner and 85 C: 72 fF | make budget prints each branch's kT/C referred through its own path (-64.34 dBFS at ff_hot, 85 C); the model bench takes the OTAs' noise from .noise at each corner (model/ota_noise.sp, kilonotch/modelparams.py; an estimate, labelled so, docs/noise.md) and gives the model its noise: total -59.19 dBFS at ff_hot and -60.96 at ss_hot (signoff run, 2026-12-22 02:31 to 03:00 UTC), over the -64 dBFS budget; with it the model's peak SNDR is 52.0 dB at the worst corner (row sndr_peak, 44 dB) | kT/C shown; total over budget (signoff/pending: noise_estimate) |
 | 8 | Notch allocation did not add up; parasitic line had no unit | budget lines re-cut (make budget prints each, per fF too); the drawn core's top plates carry identical stubs into the gaps between units, tracks only in the gaps, a vss frame on every plate's rim | the core's ratio row (kilonotch_core, effective Cd/Ci2, Cx/Ci2, Cr/Ci1 by charge) within 0.16 % at every corner, with the raw couplings printed beside it (top2 to out2 0.09 fF, sum2 to out2 1.23 fF a side, top2 to the other side's Cd plate 0); notch_error judged with the extracted core in the whole modulator at every corner (README, results) | shown |
-| 9 | CI time over its aim | ring-downs of 80 cycles, the modulator 32 + 256 cycles; KLU and a 2 ns step ceiling; the drawn core's switches one finger a device (two in integrator 2), so its extraction holds 84 transistors where the schematic has 60; the model bench runs its ring-down beside its block decks | `.ci/run` on a clean clone: 1237 s on 8 cores before the model (2026-12-22 00:18 UTC); with the model bench at every corner, the overload run, kn_ctrl's benches and flow and three planted faults, 1730 s (commit 182cc8f, 03:24 to 03:53 UTC), within the 30-minute aim; the README's notes on running give each group's time | shown on 8 cores; not run on 2 |
+| 9 | CI time over its aim | ring-downs of 80 cycles, the modulator 32 + 256 cycles; KLU and a 2 ns step ceiling; the drawn core's switches one finger a device (two in integrator 2), so its extraction holds 84 transistors where the schematic has 60; the model bench runs its ring-down beside its block decks | `.ci/run` on a clean clone: 1237 s on 8 cores before the model (2026-12-22 00:18 UTC); with the model bench at every corner, the overload run, kn_ctrl's benches and flow and three planted faults, 1730 s (commit 182cc8f, 03:24 to 03:53 UTC) and 1454 s with the overload run started first (commit 95f78af, 04:03 to 04:27 UTC), within the 30-minute aim; the README's notes on running give each group's time | shown on 8 cores; not run on 2 |
 
 Note on finding 1: the architecture bounds the ideal loop's states "up to 0 dBFS" by
 |v1| <= 0.38 V and |v2| <= 0.50 V. The loop equations (kilonotch/loop.py, 65536 cycles,
