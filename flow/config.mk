@@ -5,7 +5,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(KN_ROOT)/rtl/kn_ctrl.sv
 export SDC_FILE = $(KN_ROOT)/flow/kn_ctrl.sdc
 
-# slow and fast Liberty bounding 1.71 to 1.89 V, -40 to 85 C
+# the kit's slow and fast Liberty: 1.60 and 1.95 V, outside 1.71 to 1.89 V
 KN_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KN_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

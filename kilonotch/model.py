@@ -9,7 +9,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from kilonotch import measure
+from kilonotch import budget, measure
 from kilonotch.loop import dbfs_to_fs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -163,9 +163,8 @@ def _leak_gain(c, swing, sum_ck, cp, es):
     sw = [c[f"gsw{i}"] for i in range(5)]
     ga = [c[f"ga{i}"] for i in range(5)]
     a = 10.0 ** (np.interp(abs(swing), sw, ga) / 20.0)
-    b1, b2 = 1.0 / (1.0 + cp + sum_ck), 1.0 / (1.0 + cp)
-    g = 1.0 / (1.0 + 1.0 / (a * b1))
-    return (1.0 + 1.0 / (a * b2)) * g, g * (1.0 - es)
+    m, g = budget.integrator_mp(a, 1.0, cp, sum_ck)
+    return m, g * (1.0 - es)
 
 
 # --------------------------------------------------------------------------

@@ -98,7 +98,6 @@ def main():
 
     params = modelparams.params(figs, temp)
     noise = modelparams.noise(figs, temp)
-    params.update({k: noise[k] for k in ("sn1", "sn2")})
     t0 = time.time()
     sim = model.build(str(folder / "verilator"), jobs=1)
     res = model.figures(params, str(folder / "model"), sim,

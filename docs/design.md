@@ -35,7 +35,9 @@ so the sinks run at gm/ID 6.3 (40 fingers of 2.0 um) and the output branches at 
 leaves the sinks half of the OTA's noise instead of two thirds; the pair's L is 0.5, not 0.6
 (less gate capacitance on the summing node, more beta while an integrator holds). This
 cost 1.5 dB of gain (worst 62.35 dB, ss_hot, against the 60 dB row) and bought 1.7 dB of
-noise and 1.2 ns of A2's settling at ss_hot (three recorded attempts: signoff/pending,
+noise and 1.2 ns of A2's settling at ss_hot (CI on a clean clone, commit 95f78af,
+2026-12-22 04:03 to 04:27 UTC, against the first OTA's signoff run of 02:31 UTC; three
+recorded attempts: signoff/pending,
 noise_estimate). The nmos cascodes' Cgg/gm keeps the folding-node pole well above the loops'
 crossovers (80 to 270 MHz). The top sources' V_SD of about 0.25 V leaves an output room to
 rise with its cascode still saturated.
