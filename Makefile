@@ -7,14 +7,15 @@ CONFIG := signoff/kilonotch.toml
 DEPS := build/pydeps/.installed
 export PYTHONPATH := $(CURDIR):$(CURDIR)/build/pydeps
 
-.PHONY: all deps tables netlist core rtl layout typ corners ringdown crossings budget test pytest results spectrum datasheet logic flow commit-stamp
+.PHONY: all deps tables netlist core rtl gds layout typ corners ringdown crossings budget test pytest results spectrum datasheet logic flow commit-stamp
 
-all: core rtl layout
+all: core rtl gds
 
 # Python packages the project imports
 deps: $(DEPS)
 $(DEPS): requirements.txt
-	$(PY) -m pip install --quiet --disable-pip-version-check --target build/pydeps -r requirements.txt
+	rm -rf build/pydeps
+	$(PY) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --target build/pydeps -r requirements.txt
 	touch $@
 
 # gm/ID, ID/W, gm/gds, fT and Cgg/gm tables under build/tables/
@@ -35,7 +36,11 @@ build/rtl/kn_ctrl.vvp: rtl/kn_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# kn_core drawn from the same unit map: build/gds/kn_core.gds and its picture
+# kn_core drawn from the same unit map: build/gds/kn_core.gds
+gds: deps netlist
+	$(PY) layout/kn_core.py
+
+# the same, with its picture for the datasheet (docs/kn_core_layout.png)
 layout: deps netlist
 	$(PY) layout/kn_core.py --png docs/kn_core_layout.png
 

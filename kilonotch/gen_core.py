@@ -103,8 +103,11 @@ def netlist(rows=None):
 def main():
     path = ROOT / "circuit" / "kn_core.spice"
     text = netlist()
-    path.write_text(text)
     n = sum(line.startswith("XC") for line in text.split("\n"))
+    if path.exists() and path.read_text() == text:
+        print(f"{path} is up to date ({n} unit capacitors)")
+        return
+    path.write_text(text)
     print(f"wrote {path} ({n} unit capacitors)")
 
 
