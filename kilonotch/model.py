@@ -30,11 +30,12 @@ SKIP = 64               # cycles left to the loop after reset before a record
 PARAMS = dict(ca1=0.25, cb1=0.25, cr1=1.0, cx2=2.0, cd2=2.0, cp1=0.0, cp2=0.0,
               gsw0=0.0, gsw1=0.2, gsw2=0.4, gsw3=0.6, gsw4=0.8,
               ga0=200.0, ga1=200.0, ga2=200.0, ga3=200.0, ga4=200.0,
-              es1=0.0, es2=0.0, vclip=1.0, vos=0.0, sn1=0.0, sn2=0.0, seed=1)
+              es1=0.0, es2=0.0, vsl=1.0e3, vclip=1.0, vos=0.0, os1=0.0, os2=0.0,
+              sn1=0.0, sn2=0.0, seed=1)
 
 # fixed stimuli of the figures
 SNDR_BIN = 16547        # fs/4 + 49.7 kHz; its third harmonic folds to fs/4 - 149 kHz
-SWEEP_DBFS = (-40.0, -30.0, -20.0, -12.0, -6.0, -4.0, -3.0, -2.0, -1.0, -0.5, 0.0)
+SWEEP_DBFS = (-60.0, -50.0, -40.0, -30.0, -20.0, -12.0, -6.0, -4.0, -3.0, -2.0, -1.0, -0.5, 0.0)
 IM3_BINS = (16384 + 61, 16384 + 103)    # products at +19 and +145 bins
 IM3_DBFS = -12.0
 IM3_PHASE2 = 1.0        # rad, tone 2 against tone 1
@@ -188,9 +189,10 @@ def sndr_sweep(params=None, sim=None):
                          tone_dbfs=measure.tone_dbfs(bits, f)))
         streams[f"sweep_{lv:+.1f}"] = bits
     peak = max(rows, key=lambda x: x["sndr_db"])
-    at6 = [x for x in rows if x["level_dbfs"] == -6.0][0]
+    at = {x["level_dbfs"]: x["sndr_db"] for x in rows}
     return dict(sweep=rows, sndr_peak_db=peak["sndr_db"], sndr_peak_level_dbfs=peak["level_dbfs"],
-                sndr_m6_db=at6["sndr_db"], tone_bin=SNDR_BIN), streams
+                sndr_m6_db=at[-6.0], sndr_m40_db=at[-40.0], sndr_m60_db=at[-60.0],
+                tone_bin=SNDR_BIN), streams
 
 
 def im3(params=None, sim=None):
@@ -331,7 +333,8 @@ def run_figures(params=None, out_dir=None, sim=None, command="python3 -m kilonot
     nan = float("nan")
     res["figures"] = dict(
         sndr_peak_db=sweep["sndr_peak_db"], sndr_peak_level_dbfs=sweep["sndr_peak_level_dbfs"],
-        sndr_m6_db=sweep["sndr_m6_db"], im3_dbfs=im["im3_dbfs"],
+        sndr_m6_db=sweep["sndr_m6_db"], sndr_m40_db=sweep["sndr_m40_db"],
+        sndr_m60_db=sweep["sndr_m60_db"], im3_dbfs=im["im3_dbfs"],
         notch_model_pct=ring["notch_model_pct"], radius_model=ring["pole_radius"],
         overload_recovered=float(ovl["recovered"]),
         overload_recovery_cycles=float(ovl["recovery_cycles"]) if ovl["recovered"] else nan,

@@ -7,7 +7,6 @@ import numpy as np
 from kilonotch import budget
 
 LEVELS = (0.0, 0.2, 0.4, 0.6, 0.8)   # V diff: the model's gsw0..gsw4 and ota_swing's levels
-SETTLE_FRACTION = 1e-3                # settle.sp's threshold: 0.1 % of the step
 INTEGRATOR = {"Ca0": 1, "Cb0": 1, "Cr": 1, "top1 wiring (est.)": 1,
               "Cx": 2, "Cd": 2, "top2 wiring (est.)": 2}
 OTA_TERMS = [("A1 integrating", 1, "p1", "a1"), ("A2 held, Cr samples", 1, "p2", "a2"),
@@ -27,11 +26,11 @@ def fig(figures, key):
     return value
 
 
-def settling_residual(settle_ns, p1_ns):
-    """Residual at the end of p1, single pole: settle_ns is ln(1/SETTLE_FRACTION) tau."""
-    if settle_ns <= 0.0 or p1_ns <= 0.0:
-        raise ValueError(f"modelparams: settle_ns {settle_ns}, p1_ns {p1_ns} must be positive")
-    return SETTLE_FRACTION ** (p1_ns / settle_ns)
+def settling_residual(tau_ns, p1_ns):
+    """Residual of a small step at the end of p1: one pole of time constant tau_ns."""
+    if tau_ns <= 0.0 or p1_ns <= 0.0:
+        raise ValueError(f"modelparams: tau_ns {tau_ns}, p1_ns {p1_ns} must be positive")
+    return float(np.exp(-p1_ns / tau_ns))
 
 
 def unit_farads(figures):
@@ -86,10 +85,16 @@ def params(figures, temp_c):
     for k, level in enumerate(LEVELS):
         p[f"gsw{k}"] = level
         p[f"ga{k}"] = min(fig(figures, f"ota_swing.ga1_{k}"), fig(figures, f"ota_swing.ga2_{k}"))
-    es = settling_residual(fig(figures, "settle.settle_ns"), fig(figures, "settle.p1_ns"))
+    es = settling_residual(fig(figures, "settle.tau_ns"), fig(figures, "settle.p1_ns"))
     p["es1"] = p["es2"] = es
+    p["vsl"] = fig(figures, "settle.slew_onset_v")
+    if p["vsl"] <= 0.0:
+        raise ValueError(f"modelparams: slewing onset {p['vsl']} V is not positive")
     p["vclip"] = fig(figures, "ota_swing.vclip")
-    p["vos"] = -fig(figures, "comparator.comp_offset_mv") * 1e-3
+    # offsets of one fixed-seed mismatch draw at the corner
+    p["vos"] = -fig(figures, "comparator_mm.comp_offset_mv") * 1e-3
+    p["os1"] = fig(figures, "offsets.os1_mv") * 1e-3
+    p["os2"] = fig(figures, "offsets.os2_mv") * 1e-3
     n = noise(figures, temp_c)
     p["sn1"], p["sn2"] = n["sn1"], n["sn2"]
     return p

@@ -18,8 +18,13 @@ BLOCKS = [
     ("ota_noise", "model/ota_noise.sp", None, []),
     ("settle", "benches/settle.sp", None, ["settle_ns", "p1_ns"]),
     ("comparator", "benches/comparator.sp", None, ["comp_offset_mv"]),
+    ("comparator_mm", "benches/comparator.sp", None, ["comp_offset_mv"]),
+    ("offsets", "model/ota_offset.sp", None, ["os1_mv", "os2_mv"]),
     ("ringdown", "benches/ringdown.sp", "benches/ringdown_post.py", ["notch_err_pct", "pole_radius"]),
 ]
+# one fixed-seed mismatch draw for the offsets (the sign-off's first sample's seed)
+MISMATCH = {"comparator_mm", "offsets"}
+MISMATCH_SEED = 1
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+(?:[eE][-+]?\d+)?)\s*$")
@@ -47,11 +52,26 @@ def flatten(path, cells, vvp, seen=()):
     return out
 
 
+def mismatch_header(folder):
+    """The corner's header with the kit's mismatch switched on (its _mm section differs
+    from the nominal one only there) and a fixed seed."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.M | re.I)
+    seed = re.compile(r"^\.option\s+seed\s*=\s*\d+", re.M | re.I)
+    if not switch.search(text) or len(seed.findall(text)) != 1:
+        raise RuntimeError("the corner's header has no MC_MM_SWITCH = 0 or not one .option seed")
+    text = seed.sub(f".option seed={MISMATCH_SEED}", switch.sub(".param MC_MM_SWITCH=1", text))
+    path = folder / "header_mismatch.spice"
+    path.write_text(text)
+    return path
+
+
 def run_deck(name, deck, post, want, folder, cells, vvp):
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     lines = flatten(ROOT / deck, cells, vvp)
-    body = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
+    header = mismatch_header(folder) if name in MISMATCH else os.environ["SIGNOFF_HEADER"]
+    body = [lines[0], f".include {header}",
             f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]
     (run / "run.sp").write_text("\n".join(body) + "\n")
     (run / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")

@@ -22,8 +22,10 @@ module kn_model (
     // OTA gain table: swing (V diff), gain (dB)
     real gsw0 = 0.0, gsw1 = 0.2, gsw2 = 0.4, gsw3 = 0.6, gsw4 = 0.8;
     real ga0 = 200.0, ga1 = 200.0, ga2 = 200.0, ga3 = 200.0, ga4 = 200.0;
-    // settling loss, clip, offset, noise
-    real es1 = 0.0, es2 = 0.0, vclip = 1.0, vos = 0.0;
+    // settling loss (linear), slewing onset (V diff step), clip, comparator offset
+    real es1 = 0.0, es2 = 0.0, vsl = 1.0e3, vclip = 1.0, vos = 0.0;
+    // OTA input offsets: summing nodes' difference at balance (V)
+    real os1 = 0.0, os2 = 0.0;
     real sn1 = 0.0, sn2 = 0.0, seed = 1.0;
 
     // latched at the rising edge
@@ -53,6 +55,9 @@ module kn_model (
         void'($value$plusargs("ga4=%f", ga4));
         void'($value$plusargs("es1=%f", es1));
         void'($value$plusargs("es2=%f", es2));
+        void'($value$plusargs("vsl=%f", vsl));
+        void'($value$plusargs("os1=%f", os1));
+        void'($value$plusargs("os2=%f", os2));
         void'($value$plusargs("vclip=%f", vclip));
         void'($value$plusargs("vos=%f", vos));
         void'($value$plusargs("sn1=%f", sn1));
@@ -111,6 +116,16 @@ module kn_model (
         return 10.0 ** (db / 20.0);
     endfunction
 
+    // residual of a step d: single pole below vsl; above it the OTA slews at
+    // vsl / tau for (|d| - vsl) / (vsl / tau), leaving less time to settle
+    function automatic real residual(input real es, input real d);
+        real ad, r;
+        ad = (d < 0.0) ? -d : d;
+        if (ad <= vsl) return es;
+        r = es * (vsl / ad) * $exp(ad / vsl - 1.0);
+        return (r < 1.0) ? r : 1.0;
+    endfunction
+
     function automatic real clip(input real v);
         if (v > vclip) return vclip;
         if (v < -vclip) return -vclip;
@@ -138,9 +153,9 @@ module kn_model (
             v1n = 0.0;
             v2n = 0.0;
         end else begin
-            // charge from the input branches
-            q1 = ca1 * u_l - cb1 * VREF * y_l + cr1 * v2;
-            q2 = -cx2 * v1 - cd2 * v2;
+            // charge from the input branches, each top plate taking the OTA's offset
+            q1 = ca1 * u_l - cb1 * VREF * y_l + cr1 * v2 + (ca1 + cb1 + cr1) * os1;
+            q2 = -cx2 * v1 - cd2 * v2 + (cx2 + cd2) * os2;
             // gain at the output the ideal step lands on
             a1 = gain_at(v1 + q1);
             a2 = gain_at(v2 + q2);
@@ -154,9 +169,9 @@ module kn_model (
             p1 = (1.0 + 1.0 / (a1 * b1p2)) * g1;
             g2 = 1.0 / (1.0 + 1.0 / (a2 * b2p1));
             p2 = (1.0 + 1.0 / (a2 * b2p2)) * g2;
-            // settling loss
-            g1 = g1 * (1.0 - es1);
-            g2 = g2 * (1.0 - es2);
+            // settling loss, slewing included
+            g1 = g1 * (1.0 - residual(es1, q1));
+            g2 = g2 * (1.0 - residual(es2, q2));
             // Gaussian pair, Box-Muller
             s = xorshift64(rng);
             w1 = 1.0 - unit(s[63:12]);

@@ -84,6 +84,34 @@ def test_gain_table_against_swing(sim):
     assert n50 < n < n70
 
 
+def _kick_step(params, sim):
+    r = model.run(params, cycles=model.KICK_AT + 4, mode="ringdown", states=True, sim=sim)
+    k = int(np.flatnonzero(r.ctl & 1)[0])
+    assert r.v1[k] == 0.0
+    return r.v1[k + 1]
+
+
+def test_slewing_residual_of_the_kick(sim):
+    # the kick's step is -cb1 VREF = -0.125 V: under vsl = 1 V it settles with
+    # es alone; over vsl = 0.05 V the residual is es (vsl/|d|) exp(|d|/vsl - 1)
+    assert _kick_step({"es1": 0.01, "vsl": 1.0}, sim) == pytest.approx(-0.125 * 0.99, abs=1e-9)
+    slewed = 0.01 * (0.05 / 0.125) * np.exp(0.125 / 0.05 - 1.0)
+    assert _kick_step({"es1": 0.01, "vsl": 0.05}, sim) == pytest.approx(-0.125 * (1 - slewed), abs=1e-9)
+    # a residual above 1 is held at 1: nothing is transferred
+    assert _kick_step({"es1": 0.5, "vsl": 0.01}, sim) == 0.0
+
+
+def test_ota_offsets_charge_every_top_plate(sim):
+    # opened loop, no input: the first update out of reset is the offsets'
+    # charge alone, (ca1 + cb1 + cr1) os1 and (cx2 + cd2) os2
+    r = model.run({"os1": 1e-3, "os2": -2e-3}, cycles=model.CONVERT_AT + 2, mode="ringdown",
+                  states=True, sim=sim)
+    first = model.CONVERT_AT
+    assert r.v1[first] == 0.0 and r.v2[first] == 0.0
+    assert r.v1[first + 1] == pytest.approx(1.5e-3, abs=1e-10)
+    assert r.v2[first + 1] == pytest.approx(-8e-3, abs=1e-10)
+
+
 def test_noise_generator_statistics(sim):
     # with every ratio zero each update adds only the noise: the states'
     # steps are the Gaussian samples

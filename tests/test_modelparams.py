@@ -14,7 +14,7 @@ def figures():
     return json.loads(CASE.read_text())
 
 
-def test_ratios_gains_settling_offset(figures):
+def test_ratios_gains_settling_offsets(figures):
     p = modelparams.params(figures, 85.0)
     # Ca0/Cr = Cb0/Cr = 2/8 of the unit map, times the measured Cr/Ci1
     assert p["ca1"] == pytest.approx(0.25 * 0.996)
@@ -24,10 +24,13 @@ def test_ratios_gains_settling_offset(figures):
     # the worse of A1 and A2 at each level
     assert [p[f"ga{k}"] for k in range(5)] == [68.5, 68.8, 68.0, 66.1, 59.0]
     assert [p[f"gsw{k}"] for k in range(5)] == [0.0, 0.2, 0.4, 0.6, 0.8]
-    # 0.1 % at 10 ns, single pole: 20 ns leaves 0.1 % squared
-    assert p["es1"] == p["es2"] == pytest.approx(1e-6)
+    # tau 2.5 ns over a 20 ns p1: exp(-8)
+    assert p["es1"] == p["es2"] == pytest.approx(3.3546e-4, rel=1e-4)
+    assert p["vsl"] == 0.3
     # trips at v2 = +2 mV: comp = (v2 - 0.002 > 0)
     assert p["vos"] == pytest.approx(-0.002)
+    # OTA offsets in volts, each its own sign
+    assert (p["os1"], p["os2"]) == (pytest.approx(1.5e-3), pytest.approx(-0.5e-3))
 
 
 def test_noise_by_hand(figures):
@@ -45,6 +48,13 @@ def test_noise_by_hand(figures):
     assert n["noise_ota_dbfs"] == pytest.approx(-75.918, abs=1e-3)
     total = 10 ** (n["noise_ktc_dbfs"] / 10) + 10 ** (n["noise_ota_dbfs"] / 10)
     assert n["noise_dbfs"] == pytest.approx(10 * math.log10(total))
+
+
+@pytest.mark.parametrize("key, value", [("settle.tau_ns", 0.0), ("settle.slew_onset_v", -0.1)])
+def test_settling_figures_must_be_positive(figures, key, value):
+    figures[key] = value
+    with pytest.raises(ValueError):
+        modelparams.params(figures, 27.0)
 
 
 def test_missing_or_bad_figure_fails(figures):
