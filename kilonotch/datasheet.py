@@ -49,7 +49,7 @@ def load_values(name):
     values = {}
     with path.open() as f:
         for r in csv.DictReader(f):
-            values.setdefault(r["row"], []).append((r["where"], float(r["value"])))
+            values.setdefault(r["row"], []).append((r["where"], float(r["value"]), r.get("netlist", "")))
     return values
 
 
@@ -73,6 +73,25 @@ def limit_text(row):
     return f">= {lo}" if lo is not None else f"<= {hi}"
 
 
+def source(bench, vals):
+    """model, schematic or extracted, as the sign-off ran the row."""
+    if bench == "model":
+        return "model"
+    nets = {n for _, _, n in vals if n}
+    if not nets:
+        return SOURCE.get(bench, bench)
+    return ", ".join(sorted(nets))
+
+
+def spread(vals):
+    """min, typical (tt, no statistic) and max of a row's figures, and where they were taken."""
+    v = [x for _, x, _ in vals]
+    typ = [x for w, x, _ in vals if w.split()[0].rstrip(",") == "tt" and "sigma" not in w]
+    where = sorted({w if "sigma" in w else w.split()[0].rstrip(",") for w, _, _ in vals},
+                   key=lambda w: CORNERS.index(w) if w in CORNERS else 9)
+    return min(v), typ[0] if typ else None, max(v), where
+
+
 def characteristics(rows, values, run_id):
     out = ["| parameter | limit | min | typ (tt) | max | unit | where | from | run |",
            "|---|---|---|---|---|---|---|---|---|"]
@@ -84,14 +103,11 @@ def characteristics(rows, values, run_id):
             out.append(f"| {about} | {limit_text(row)} | | not measured | | "
                        f"{row.get('unit', '')} | | {SOURCE.get(bench, bench)} | {run_id} |")
             continue
-        v = [x for _, x in vals]
-        typ = [x for w, x in vals if w.split()[0].rstrip(",") == "tt" and "sigma" not in w]
-        where = sorted({w if "sigma" in w else w.split()[0].rstrip(",") for w, _ in vals},
-                       key=lambda w: CORNERS.index(w) if w in CORNERS else 9)
+        lo, typ, hi, where = spread(vals)
         stretch = " (stretch)" if row.get("stretch") else ""
-        out.append(f"| {about}{stretch} | {limit_text(row)} | {fmt(min(v))} | "
-                   f"{fmt(typ[0]) if typ else ''} | {fmt(max(v))} | {row.get('unit', '')} | "
-                   f"{', '.join(where)} | {SOURCE.get(bench, bench)} | {run_id} |")
+        out.append(f"| {about}{stretch} | {limit_text(row)} | {fmt(lo)} | "
+                   f"{fmt(typ) if typ is not None else ''} | {fmt(hi)} | {row.get('unit', '')} | "
+                   f"{', '.join(where)} | {source(bench, vals)} | {run_id} |")
     return out
 
 
@@ -141,8 +157,8 @@ def plot_ringdown(path):
 
 def plot_notch(values, path):
     plt = pyplot()
-    vals = dict(values.get("notch_error", []))
-    mm = [x for _, x in values.get("notch_error_mismatch", [])]
+    vals = {w: x for w, x, _ in values.get("notch_error", [])}
+    mm = [x for _, x, _ in values.get("notch_error_mismatch", [])]
     fig, ax = plt.subplots(figsize=(5, 2.6), dpi=100)
     xs = [c for c in CORNERS if c in vals]
     ax.bar(xs, [vals[c] for c in xs], color="tab:blue", label="corners")
@@ -176,15 +192,103 @@ def plot_loop(path):
     return save(plt, fig, path)
 
 
-def demoted(lines, top):
-    """Headings shifted so that the highest is at level top."""
-    fence, heading = False, []
-    for l in lines:
-        fence ^= l.startswith("```")
-        heading.append(not fence and l.startswith("#"))
-    levels = [len(l) - len(l.lstrip("#")) for l, h in zip(lines, heading) if h]
-    shift = top - min(levels) if levels else 0
-    return ["#" * shift + l if h else l for l, h in zip(lines, heading)]
+# the rows a user needs: ("row", row name) or ("model", figure of the model bench), label, unit
+USER = [
+    ("row", "notch_error", "Notch frequency error, ring-down", "% of fs/4"),
+    ("row", "notch_error_mismatch", "Notch error, 10 mismatch samples at tt, mean -+ 3 sigma", "% of fs/4"),
+    ("row", "pole_radius", "Resonator pole radius, ring-down", ""),
+    ("row", "stf_error", "-6 dBFS tone at fs/4 + 50 kHz, 256 cycles, against the ideal transfer", "dB"),
+    ("model", "sndr_peak_db", "Peak SNDR in 200 kHz, noise estimate included", "dB"),
+    ("model", "sndr_peak_level_dbfs", "Input level of the peak SNDR", "dBFS"),
+    ("model", "sndr_m6_db", "SNDR in 200 kHz at -6 dBFS", "dB"),
+    ("model", "sndr_m40_db", "SNDR in 200 kHz at -40 dBFS (the loop locks; Input range)", "dB"),
+    ("model", "im3_dbfs", "IM3, two -12 dBFS tones in band", "dBFS"),
+    ("model", "noise_dbfs", "Thermal noise in 200 kHz, an ESTIMATE from .noise and kT/C", "dBFS"),
+    ("row", "power", "Power, ibias included", "mW"),
+    ("row", "overload_recovery", "Recovery from 26 cycles at +3 dBFS", "cycles"),
+    ("row", "settling_ibias", "A2's settling to 0.1 % of the loop's largest step, ibias 18 and 22 uA", "ns"),
+    ("row", "nonoverlap_max_ibias", "Largest non-overlap of the phases, ibias 18 and 22 uA", "ns"),
+    ("row", "nonoverlap_min_ibias", "Smallest non-overlap of the phases, ibias 18 and 22 uA", "ns"),
+    ("row", "dac_real_refs", "DAC plate error at the end of p1, references from 100 Ohm and 10 pF", "% of vref step"),
+]
+
+
+def model_spread(models, key):
+    v = {c: m["figures"][key] for c, m in models.items() if key in m["figures"]}
+    if not v:
+        return None
+    return min(v.values()), v.get("tt"), max(v.values()), [c for c in CORNERS if c in v]
+
+
+def user_table(rows, values, models):
+    by_name = {r["name"]: r for r in rows}
+    out = ["| parameter | limit | min | typ (tt) | max | unit | where | from | run |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for kind, key, label, unit in USER:
+        if kind == "row":
+            row = by_name.get(key)
+            vals = values.get(key)
+            if row is None or not vals:
+                out.append(f"| {label} | {limit_text(row) if row else ''} | | not measured | | {unit} | | | R1 |")
+                continue
+            lo, typ, hi, where = spread(vals)
+            limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
+            src = source(row["figure"].split(".")[0], vals)
+        else:
+            got = model_spread(models, key)
+            if got is None:
+                out.append(f"| {label} | | | not measured | | {unit} | | model | R1 |")
+                continue
+            lo, typ, hi, where = got
+            limit = next((limit_text(r) for r in rows if r["figure"] == f"model.{key}" and not r.get("stretch")), "")
+            src = "model"
+        out.append(f"| {label} | {limit} | {fmt(lo)} | {fmt(typ) if typ is not None else ''} | {fmt(hi)} | "
+                   f"{unit} | {', '.join(where)} | {src} | R1 |")
+    return out
+
+
+def input_range(models):
+    """Lowest swept level from which SNDR stays >= 0 dB up to the peak at every corner,
+    the 0 dB crossing below it (interpolated), and the dynamic range to 0 dBFS."""
+    lows, zeros = [], []
+    for m in models.values():
+        sweep = sorted(m["sndr"]["sweep"], key=lambda x: x["level_dbfs"])
+        levels = [x["level_dbfs"] for x in sweep]
+        sndr = [x["sndr_db"] for x in sweep]
+        k = len(sndr)
+        while k > 0 and sndr[k - 1] >= 0.0:
+            k -= 1
+        if k == len(sndr):
+            return None
+        lows.append(levels[k])
+        if k == 0:
+            zeros.append(levels[0])
+        else:
+            l0, l1, s0, s1 = levels[k - 1], levels[k], sndr[k - 1], sndr[k]
+            zeros.append(l0 + (0.0 - s0) * (l1 - l0) / (s1 - s0))
+    return max(lows), max(zeros), -max(zeros)
+
+
+def sweep_table(models):
+    corners = list(models)
+    levels = sorted({x["level_dbfs"] for m in models.values() for x in m["sndr"]["sweep"]})
+    out = ["| level (dBFS) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for lv in levels:
+        cells = []
+        for c in corners:
+            hit = [x["sndr_db"] for x in models[c]["sndr"]["sweep"] if x["level_dbfs"] == lv]
+            cells.append(f"{hit[0]:.1f}" if hit else "")
+        out.append(f"| {lv:g} | " + " | ".join(cells) + " |")
+    return out
+
+
+def model_details():
+    runs = {}
+    for c in CORNERS:
+        p = RUNS / "kilonotch" / "spec" / "model" / c / "model" / "figures.json"
+        if p.exists():
+            runs[c] = json.loads(p.read_text())
+    return runs
 
 
 def main():
@@ -199,48 +303,81 @@ def main():
     need(stamp)
     commit = stamp.read_text().strip()
     models = model_runs()
+    details = model_details()
+    for c in models:
+        if c in details:
+            models[c]["sndr"] = details[c]["sndr"]
 
     plots = [plot_ringdown(PLOTS / "ringdown_tt.png"), plot_notch(values, PLOTS / "notch.png"),
              plot_loop(PLOTS / "ota_loop.png")]
+    runs = ["| id | run | commit | finished | verdict |", "|---|---|---|---|---|",
+            f"| R1 | `signoff run signoff/kilonotch.toml` | {commit} | {when} | {verdict} |",
+            f"| R2 | `signoff run signoff/kilonotch_core.toml` | {commit} | {core_when} | {core_verdict} |"]
 
     md = ["# kilonotch datasheet", "",
           "Generated by `make datasheet` (kilonotch/datasheet.py) from the sign-off's last run in",
-          "build/signoff/ and the hand-written notes in docs/design.md; do not edit by hand.", ""]
-    md += (ROOT / "docs" / "datasheet_intro.md").read_text().splitlines()
-    md += ["", "## Runs", "",
-           "| id | run | commit | finished | verdict |", "|---|---|---|---|---|",
-           f"| R1 | `signoff run signoff/kilonotch.toml` | {commit} | {when} | {verdict} |",
-           f"| R2 | `signoff run signoff/kilonotch_core.toml` | {commit} | {core_when} | {core_verdict} |",
-           "", "## Electrical characteristics", "",
+          "build/signoff/ and the hand-written docs/datasheet_intro.md and docs/datasheet_tail.md;",
+          "do not edit by hand.", ""]
+    md += (DOCS / "datasheet_intro.md").read_text().splitlines()
+    md += ["", "## Performance", "",
            "Over the corners of the specification (tt 1.80 V 27 C; ss_cold 1.71 V -40 C; ss_hot",
-           "1.71 V 85 C; ff_hot 1.89 V 85 C) and the fixed-seed mismatch run where a row has one.",
-           "'extracted core' means the whole circuit with kn_core from its C-only extraction and",
-           "the other blocks as schematics; 'model' the behavioural model with parameters from block",
-           "simulations at the same corner.", ""]
-    md += characteristics(rows, values, "R1")
-    md += ["", "The drawn core alone:", ""]
-    md += characteristics(core_rows, core_values, "R2")
-    if models:
-        md += ["", "## Model figures at each corner (R1, bench model)", "",
-               "Parameters from block simulations at the corner (param_* in the bench's output);",
-               "noise_* are an ESTIMATE from .noise and analytic kT/C (design notes, Thermal noise).", "",
-               "| figure | " + " | ".join(models) + " |", "|---|" + "---|" * len(models)]
-        keys = [k for k in next(iter(models.values()))["figures"]]
-        for k in keys:
-            md.append(f"| {k} | " + " | ".join(fmt(m["figures"].get(k, float('nan')))
-                                                 for m in models.values()) + " |")
-    md += ["", "## Curves", ""]
+           "1.71 V 85 C; ff_hot 1.89 V 85 C). 'extracted' is the whole circuit with kn_core from",
+           "its C-only extraction and the other blocks as schematics; 'model' is the behavioural",
+           "model with its parameters from block simulations at the same corner. Every row the",
+           "sign-off judges, with its limit at each corner, is in docs/rows.md.", ""]
+    md += runs + [""]
+    md += user_table(rows, values, models)
+    rng = input_range(models) if models and all("sndr" in m for m in models.values()) else None
+    md += ["", "### Input range", ""]
+    if rng:
+        low, zero, dr = rng
+        md += [f"At every corner the model's SNDR in 200 kHz stays at or above 0 dB from {low:g} dBFS",
+               f"up to 0 dBFS, and crosses 0 dB at about {zero:.1f} dBFS: a dynamic range of about",
+               f"{dr:.0f} dB (R1, bench model; the sweep at every corner is in docs/rows.md). Below",
+               "that the one-bit loop locks at a fixed point and the tone is lost (What was not",
+               "verified; docs/model.md, Low input levels). Use it with gain ahead of it that keeps",
+               "the channel within that range.", ""]
+    else:
+        md += ["The model's level sweep is missing from R1: not measured.", ""]
+    md += ["## Curves", ""]
     for png in sorted(PLOTS.glob("*.png")):
         md.append(f"![{png.stem}](plots/{png.name})")
-    md.append(f"![kn_core layout](kn_core_layout.png)")
+    md.append("![kn_core layout](kn_core_layout.png)")
     md += ["", "Plots: spectrum and SNDR against level by `make spectrum` (kilonotch/spectrum.py);",
            "ring-down, notch and loop gain by `make datasheet` (kilonotch/datasheet.py); the",
-           "layout by `make layout` (layout/kn_core.py).", ""]
-    for part in ("design.md", "noise.md", "model.md", "logic.md"):
-        md += ["", *demoted((DOCS / part).read_text().splitlines(), 2 if part == "design.md" else 3)]
-    md += ["", *(DOCS / "datasheet_tail.md").read_text().splitlines()]
+           "layout by `make layout` (layout/kn_core.py).", "",
+           "## Further notes", "",
+           "- docs/rows.md: every row of the sign-off with min, typical and max, and the model's",
+           "  figures at each corner (generated with this datasheet).",
+           "- docs/design.md: each block's design; docs/noise.md: the noise estimate; docs/model.md:",
+           "  the behavioural model; docs/logic.md: kn_ctrl; docs/budget.md: the error budget;",
+           "  docs/corners.md: the crossings of the specification's ranges; docs/benches.md: the",
+           "  benches; docs/review.md: the design review's findings; docs/failures.md: design",
+           "  failures, cause and fix.", ""]
+    md += (DOCS / "datasheet_tail.md").read_text().splitlines()
     (DOCS / "datasheet.md").write_text("\n".join(md) + "\n")
-    print(f"datasheet: docs/datasheet.md, plots {[str(p) for p in plots if p]}")
+
+    full = ["# kilonotch: every sign-off row", "",
+            "Generated by `make datasheet` (kilonotch/datasheet.py) with docs/datasheet.md, from the",
+            "sign-off's last run in build/signoff/; do not edit by hand.", ""]
+    full += runs + ["", "## The modulator (R1)", ""]
+    full += characteristics(rows, values, "R1")
+    full += ["", "## The drawn core alone (R2)", ""]
+    full += characteristics(core_rows, core_values, "R2")
+    if models:
+        full += ["", "## Model figures at each corner (R1, bench model)", "",
+                 "Parameters from block simulations at the corner (param_* in the bench's output);",
+                 "noise_* are an ESTIMATE from .noise and analytic kT/C (docs/noise.md).", "",
+                 "| figure | " + " | ".join(models) + " |", "|---|" + "---|" * len(models)]
+        keys = [k for k in next(iter(models.values()))["figures"]]
+        for k in keys:
+            full.append(f"| {k} | " + " | ".join(fmt(m["figures"].get(k, float('nan')))
+                                                   for m in models.values()) + " |")
+        if all("sndr" in m for m in models.values()):
+            full += ["", "## SNDR in 200 kHz against input level (R1, bench model, dB)", ""]
+            full += sweep_table(models)
+    (DOCS / "rows.md").write_text("\n".join(full) + "\n")
+    print(f"datasheet: docs/datasheet.md, docs/rows.md, plots {[str(p) for p in plots if p]}")
 
 
 if __name__ == "__main__":

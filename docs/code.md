@@ -277,8 +277,12 @@ figures: {"bench.name": value} as the decks print them at one corner:
   ota_swing   ga1_k, ga2_k (DC gain, dB, k = 0..4 at 0 .. 0.8 V diff), vclip, cp1, cp2
   ota_noise   sn_<dv1|dv2>_<p1|p2>_<a1|a2>_uv (OTA noise frozen on v1, v2 at the end of p1
               and p2, as the rms of white samples with the same in-band power; ESTIMATE)
-  settle      settle_ns (A2 to 0.1 % of a 0.5 V step), p1_ns
-  comparator  comp_offset_mv (the trip point's differential input)
+  settle      p1_ns, tau_ns (A2's linear settling), slew_onset_v (slew rate x tau), from
+              the loop's largest step
+  comparator  comp_offset_mv (the trip point's differential input), nominal
+  comparator_mm  the same deck under the kit's mismatch models, seed 1
+  offsets     os1_mv, os2_mv (model/ota_offset.sp, mismatch models, seed 1): each OTA's
+              summing nodes' difference at balance in unity differential feedback
 
 Choices (each an approximation, said so where it is used):
   ca1, cb1   the unit map's Ca0/Cr and Cb0/Cr times the measured Cr/Ci1: the three
@@ -288,11 +292,12 @@ Choices (each an approximation, said so where it is used):
              branches, reads 0.15 to 0.2 more (top-plate wiring and switches: cp*_p1); one
              cp cannot hold both, and the p2 value is the closer for the notch
   ga_k       the worse of A1 and A2 at each level (the interface has one table)
-  es1, es2   single-pole settling: settle_ns is 0.1 % (ln 1000 time constants), so the
-             residual at the end of p1 is 1000^(-p1_ns / settle_ns). The settle bench
-             measures A2; A1 (higher feedback factor, faster) takes the same as a bound
-  vos        -comp_offset_mv: the comparator trips at v2 = comp_offset_mv, the model
-             decides v2 + vos > 0
+  es1, es2   a small step's residual at the end of p1, exp(-p1_ns / tau_ns); vsl the
+             step above which the OTA slews (slew_onset_v). The settle bench measures
+             A2; A1 (higher feedback factor, lighter load) takes the same as a bound
+  vos        -comp_offset_mv of the mismatch draw: the comparator trips at
+             v2 = comp_offset_mv, the model decides v2 + vos > 0
+  os1, os2   os1_mv, os2_mv in volts
 
 Noise (an ESTIMATE): each branch's kT/C from kilonotch/budget.py (ktc_lines, at the
 corner's unit and temperature) and the OTAs' sampled noise from .noise, each referred to

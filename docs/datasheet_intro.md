@@ -22,8 +22,8 @@ Delta-Sigma A/D Modulation at 10.7MHz" (section "Filter structure", Table 3).
    kn_ctrl (RTL): rst_n, ringdown -> rst_int, loop_en, kick; dout
 ```
 
-Per cycle (p1 = clk high, then p2), v = out_p - out_n, u and y in full-scale units (0 dBFS
-= 0.5 V differential amplitude):
+Per cycle (p1 = clk high, then p2), with v = out_p - out_n and u, y in full-scale units
+(0 dBFS = 0.5 V differential amplitude):
 
     v1[n+1] = v1[n] + a (u[n] - y[n]) + r v2[n]     a = Ca0/Ci1 = 0.25, r = Cr/Ci1 = 1
     v2[n+1] = v2[n] + x v1[n] + D v2[n]             x = -Cx/Ci2 = -2, D = -Cd/Ci2 = -2
@@ -35,34 +35,35 @@ Per cycle (p1 = clk high, then p2), v = out_p - out_n, u and y in full-scale uni
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | clk | in | 20 MHz, 50 % duty; p1 = clk high |
-| ibias | in | 20 uA into the pin (bias reference) |
-| vinp, vinn | in | differential input about 0.90 V; 0 dBFS = 0.5 V differential amplitude |
+| ibias | in | 20 uA into the pin, from an on-chip reference |
+| vinp, vinn | in | differential input about vcm; 0 dBFS = 0.5 V differential amplitude |
 | vrefp, vrefn | in | DAC references, 1.15 V and 0.65 V |
-| vcm | in | 0.90 V: sampling common mode, DAC idle level |
+| vcm | in | 0.90 V: sampling common mode, DAC idle level, output common mode |
 | vcmi | in | 0.60 V: the OTAs' input common mode (summing nodes at reset) |
 | rst_n | in (kn_ctrl) | active low; asserts asynchronously, released through two flops |
 | ringdown | in (kn_ctrl) | 0 convert, 1 ring-down; taken during reset |
 | dout | out (kn_ctrl) | the bit, registered on the rising clk edge |
-| rst_int, loop_en, kick | kn_ctrl to the analog side | launched on the falling clk edge, taken by p2-transparent latches |
 
-## Operating conditions
+rst_int, loop_en and kick run from kn_ctrl to the analog side inside the IP.
 
-| condition | value |
-|---|---|
-| supply | 1.71 to 1.89 V |
-| temperature | -40 to 85 C |
-| clock | 20 MHz, 50 % duty, edges 0.1 to 0.25 ns at the pin |
-| input level | about -30 to 0 dBFS (0 dBFS = 0.5 V differential amplitude); below about -35 dBFS the loop locks and the tone is lost (model; What was not verified) |
-| corners judged | tt 1.80 V 27 C; ss_cold 1.71 V -40 C; ss_hot 1.71 V 85 C; ff_hot 1.89 V 85 C (slow: resistors and capacitors high; fast: low) |
+## Operating conditions and what a user must provide
 
-## What a user must provide
+| condition | value | how it was checked |
+|---|---|---|
+| supply | 1.71 to 1.89 V | every corner of the sign-off |
+| temperature | -40 to 85 C | every corner of the sign-off |
+| ibias | 20 uA -+10 % (18 to 22 uA), into the pin | the clock window and A2's settling at both ends, at the corners where each is tightest (rows below) |
+| vrefp, vrefn, vcm, vcmi | 1.15, 0.65, 0.90, 0.60 V, each from 100 Ohm or less with 10 pF to vss at the pin | every transistor bench of the whole circuit uses these sources; the DAC's plates under them (row below). Other levels were not run |
+| input | from 1 kOhm or less a side, common mode at vcm (0.90 V) | the whole-circuit benches; another common mode was not run |
+| clk | 20 MHz, 50 % duty, edges 0.1 to 0.25 ns at the pin, from a buffer | the whole-circuit benches; another duty was not run |
+| input level | -30 to 0 dBFS (see Input range) | the model at every corner |
+| rst_n | from the chip's reset; every mode change passes through reset | kn_ctrl's benches |
 
-- Inputs from 1 kOhm or less a side (an IF amplifier's output).
-- vrefp 1.15 V, vrefn 0.65 V, vcm 0.90 V and vcmi 0.60 V, each from 100 Ohm or less with
-  10 pF to vss at the pin: the benches drive them so (benches/sources.inc).
-- clk 20 MHz at 50 % duty from a buffer.
-- 20 uA into ibias from a reference current.
-- rst_n from the chip's reset; every mode change passes through reset.
+The input is a switched-capacitor load. Each side samples Ca0 (2 units of 72 fF, 144 fF)
+onto the input in p2d and resets it to vcm in p1d, so the IF amplifier sees 144 fF charged
+by (vin - vcm) at each 20 MHz clock edge through a transmission gate of up to 0.9 kOhm: an
+average load of 1/(fs Ca0), about 350 kOhm a side to vcm, drawn as 50 ns-spaced charge
+pulses that must settle within p2d (about 22 ns).
 
 ## Modes
 
@@ -70,4 +71,41 @@ Per cycle (p1 = clk high, then p2), v = out_p - out_n, u and y in full-scale uni
 |---|---|---|
 | reset | rst_n low, then 8 cycles | summing nodes at vcmi, each OTA's outputs shorted, DAC at vcm; every Ci holds no differential charge |
 | convert | ringdown = 0 | loop_en = 1: the DAC follows the bit |
-| ring-down | ringdown = 1 | loop_en = 0; one kick (DAC at +vref for one p1) 8 cycles after reset; the opened resonator rings at its pole: the notch can be measured on chip |
+| ring-down | ringdown = 1 | loop_en = 0; one kick (DAC at +vref for one p1) 8 cycles after reset; the opened resonator rings at its pole, so the notch can be measured on chip |
+
+## Reset, start-up and dout's timing
+
+F(k) is the k-th falling clk edge after rst_n rises, R(k) the rising edge after it.
+
+```
+clk       _/^^\__/^^\__/^^\__/^^\_ ... _/^^\__/^^\__/^^\__/^^\__
+rst_n     ___/^^^^^^^^^^^^^^^^^^^^ ... ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+falling edges   F1    F2    F3         F7    F8    F9
+rst_int   ^^^^^^^^^^^^^^^^^^^^^^^^ ... ^^^^^^^^^^^^\_______________
+loop_en   ________________________ ... ____________/^^^^^^^^^^^^^^^  (convert)
+p1 of the loop                                        R8    R9
+dout      0 until R2, then on every rising edge the decision of the p1 just ended
+```
+
+- rst_n low forces rst_int = 1, loop_en = 0, kick = 0 and dout = 0 at once.
+- rst_int falls at F8; the first p1 out of reset begins at R8. In convert, loop_en rises with
+  it and the DAC follows the bit from that p1 on. In ring-down, kick is high from F16 to F17
+  and its charge is taken in the p1 that begins at R16.
+- dout changes on each rising clk edge from R2 on (the comparator's decision made as the
+  previous p1 ended); it is valid by the next falling edge, so a receiver can take it on
+  either edge. The bits before R8 carry no signal.
+- The loop's states start at zero out of reset; the modulator bench drops the first 32
+  cycles after reset before it measures the tone.
+
+There is no power-up sequence beyond this: kn_bias has no self-biased loop, so it needs no
+start-up circuit, and the clock generator runs from ibias.
+
+## Area and deliverables
+
+| item | where |
+|---|---|
+| netlists, one block a file | circuit/*.spice; kn_modulator.spice is the top |
+| the drawn core's GDS | build/gds/kn_core.gds, made by `make gds` or `make layout` from circuit/kn_core.units (113.4 x 178.7 um, 0.020 mm^2); the other blocks are not drawn |
+| control logic | rtl/kn_ctrl.sv (sky130hd, through the stock OpenROAD flow by `make flow`) |
+| behavioural model | model/kn_model.sv (real-number SystemVerilog, Verilator or Icarus), with parameters from the model bench |
+| benches and sign-off | benches/, signoff/ (`make test`) |

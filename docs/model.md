@@ -37,7 +37,18 @@ for integrator 1 and cx2 + cd2 for integrator 2.
 - Gain against swing: A from the table (gsw0..4 in V, ga0..4 in dB), linear
   in dB between points, held beyond the ends, read at the output the ideal step
   lands on (v + charge), where the OTA sits as the transfer ends.
-- Settling loss: the transferred charge is short by es, g -> g (1 - es).
+- Settling loss: the transferred charge is short by the residual r, g -> g (1 - r). A
+  step d = the update's charge (q1 or q2, in volts on v) settles on one pole below the
+  slewing onset vsl, leaving r = es. Above it the OTA first slews at vsl/tau, which
+  takes (|d| - vsl) tau / vsl of the phase, and settles from vsl on for the rest:
+  r = es (vsl/|d|) exp(|d|/vsl - 1), held at 1. es = exp(-p1/tau) and vsl = SR tau come
+  from the settle bench's large-step run at the corner (tau_ns, slew_onset_v); both
+  integrators take A2's figures (A1 has the larger feedback factor and the lighter load).
+- OTA offsets: os1, os2 are each OTA's summing nodes' difference at balance. Every
+  branch's top plate moves from vcmi to the summing node in p1, so each update gains
+  (ca1 + cb1 + cr1) os1 on v1 and (cx2 + cd2) os2 on v2; Ci's own plate stays on the
+  summing node and adds nothing. They act as a DC input (a1 os1 / ca1 is os1 x 6 at the
+  input) and widen the lock of Low input levels (design review, finding 24).
 - Clip: each output is limited to +-vclip after the update.
 - Comparator: comp = (v2 + vos >= 0), decided as p1 ends. At exactly zero the
   comparator resolves to 1, as run_loop's sign(0) = +1 does; this matters only
@@ -151,8 +162,15 @@ ngspice on the CI deck of commit 182cc8f, 2026-12-22 03:56 to 04:01 UTC). The sp
 has no row on low-level signals; the datasheet states the usable range
 (signoff/pending: low_level_lock).
 
+The model bench sweeps down to -60 dBFS with the OTAs' and the comparator's offsets drawn
+from one fixed-seed mismatch sample at the corner (model/ota_offset.sp and
+benches/comparator.sp under the kit's mismatch models, seed 1, the sign-off's first
+sample), and prints SNDR at -40 and -60 dBFS at every corner (sndr_m40_db, sndr_m60_db;
+docs/rows.md has the sweep). The cure is the fourth-order loop, not this one.
+
 ## Not modelled
 
-Slew and bandwidth beyond the single settling loss; charge injection; the
+Bandwidth beyond one pole and one slew rate; A1's own settling (it takes A2's); charge
+injection; the
 comparator's hysteresis and metastability; a second gain table for A2 (one
 table serves both OTAs); noise that depends on the phase or the swing.
