@@ -30,6 +30,8 @@ let v1 = v(xmod.out1p) - v(xmod.out1n)
 let v2 = v(xmod.out2p) - v(xmod.out2n)
 let cm1 = (v(xmod.sum1p) + v(xmod.sum1n))/2
 let cm2 = (v(xmod.sum2p) + v(xmod.sum2n))/2
-wrdata modulator.txt v(clk) v(rst_int) v(dout) v1 v2 cm1 cm2
+let ocm1 = (v(xmod.out1p) + v(xmod.out1n))/2
+let ocm2 = (v(xmod.out2p) + v(xmod.out2n))/2
+wrdata modulator.txt v(clk) v(rst_int) v(dout) v1 v2 cm1 cm2 ocm1 ocm2
 .endc
 .end

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kilonotch.measure import stf_error_db  # noqa: E402
-from kilonotch.waves import T, per_cycle, read_wrdata, reset_release_cycle  # noqa: E402
+from kilonotch.waves import T, cm_excursion, per_cycle, read_wrdata, reset_release_cycle  # noqa: E402
 
 FS = 20e6
 F_TONE = 5.05e6
@@ -14,11 +14,13 @@ AMPLITUDE_FS = 0.5        # -6 dBFS: 0.25 V differential against a full scale of
 SKIP, KEEP = 32, 256
 BIT_AT = 20e-9            # within each cycle: mid p1, the bit held by the SR latch
 STATE_AT = 22e-9          # within each cycle: end of p1
+VCM = 0.9
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    t, w = read_wrdata(folder / "modulator.txt", ["clk", "rst_int", "dout", "v1", "v2", "cm1", "cm2"])
+    names = ["clk", "rst_int", "dout", "v1", "v2", "cm1", "cm2", "ocm1", "ocm2"]
+    t, w = read_wrdata(folder / "modulator.txt", names)
     vdd = float(np.max(w["clk"]))
     if t[-1] < (SKIP + KEEP) * T - 1e-9:
         raise ValueError(f"the run ends at {t[-1]:.3e} s, before {SKIP + KEEP} cycles")
@@ -34,6 +36,12 @@ def main():
     print(f"ones_fraction = {np.mean(bits > 0):.4f}")
     print(f"sum1_cm_v = {per_cycle(t, w['cm1'], released, STATE_AT):.4f}")
     print(f"sum2_cm_v = {per_cycle(t, w['cm2'], released, STATE_AT):.4f}")
+    # output common modes from reset release to the end: printed only, no row
+    last = int(t[-1] // T)
+    for k in (1, 2):
+        dev, peak = cm_excursion(t, w[f"ocm{k}"], np.arange(released, last + 1), VCM)
+        print(f"cm{k}_dev_mv = {1000 * dev:.2f}")
+        print(f"cm{k}_dev_peak_mv = {1000 * peak:.2f}")
 
 
 if __name__ == "__main__":

@@ -26,6 +26,8 @@ set num_threads=1
 tran 2n 8.1u
 let v1 = v(xmod.out1p) - v(xmod.out1n)
 let v2 = v(xmod.out2p) - v(xmod.out2n)
-wrdata overload.txt v(clk) v(rst_int) v(dout) v(amp) v1 v2
+let cm1 = (v(xmod.out1p) + v(xmod.out1n))/2
+let cm2 = (v(xmod.out2p) + v(xmod.out2n))/2
+wrdata overload.txt v(clk) v(rst_int) v(dout) v(amp) v1 v2 cm1 cm2
 .endc
 .end

@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kilonotch import loop  # noqa: E402
 from kilonotch.measure import stf_error_db  # noqa: E402
-from kilonotch.waves import T, per_cycle, read_wrdata, reset_release_cycle  # noqa: E402
+from kilonotch.waves import T, cm_excursion, per_cycle, read_wrdata, reset_release_cycle  # noqa: E402
 
 FS = 20e6
 F_TONE = 5.05e6
@@ -15,11 +15,13 @@ KEEP = 96
 BIT_AT = 20e-9
 STATE_AT = 22e-9
 V1_ROW, V2_ROW = 0.38, 0.50      # signoff/kilonotch.toml, states_v1 and states_v2
+VCM = 0.9
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    t, w = read_wrdata(folder / "overload.txt", ["clk", "rst_int", "dout", "amp", "v1", "v2"])
+    names = ["clk", "rst_int", "dout", "amp", "v1", "v2", "cm1", "cm2"]
+    t, w = read_wrdata(folder / "overload.txt", names)
     vdd = float(np.max(w["clk"]))
     first = reset_release_cycle(t, w["rst_int"], vdd) + 1
     a_over, a_norm = w["amp"][0], w["amp"][-1]
@@ -52,6 +54,11 @@ def main():
     print(f"v2_peak = {np.max(np.abs(s2)):.4f}")
     print(f"recovery_cycles = {recovery}")
     print(f"stf_err_db = {err:.4f}")
+    # output common modes from reset release to the end: printed only, no row
+    for k in (1, 2):
+        dev, peak = cm_excursion(t, w[f"cm{k}"], np.arange(first, last + 1), VCM)
+        print(f"cm{k}_dev_mv = {1000 * dev:.2f}")
+        print(f"cm{k}_dev_peak_mv = {1000 * peak:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 import numpy as np
 
 T = 50e-9   # clock period, s
+P1_END = 22e-9   # within a cycle: 3 ns before p1 opens
+P2_END = 47e-9   # within a cycle: 3 ns before p2 opens
 
 
 def read_wrdata(path, names):
@@ -27,3 +29,15 @@ def reset_release_cycle(t, rst_int, vdd):
     if not low.any() or not high_before:
         raise ValueError("rst_int never went high and then low: the reset sequence did not run")
     return int(np.floor(t[np.argmax(low)] / T))
+
+
+def cm_excursion(t, cm, cycles, level):
+    """Largest |cm - level| at the ends of p1 and p2 of the given cycles (those the run
+    covers), and the largest instantaneous |cm - level| from the first of them on."""
+    cycles = np.asarray(cycles)
+    sampled = [per_cycle(t, cm, cycles[cycles * T + at <= t[-1]], at) for at in (P1_END, P2_END)]
+    sampled = np.concatenate(sampled)
+    if sampled.size == 0:
+        raise ValueError("no cycle's p1 or p2 end lies within the run")
+    after = t >= cycles[0] * T
+    return float(np.max(np.abs(sampled - level))), float(np.max(np.abs(cm[after] - level)))

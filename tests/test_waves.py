@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kilonotch.waves import T, per_cycle, read_wrdata, reset_release_cycle
+from kilonotch.waves import P1_END, P2_END, T, cm_excursion, per_cycle, read_wrdata, reset_release_cycle
 
 
 def _write(path, t, columns):
@@ -35,3 +35,15 @@ def test_reset_that_never_ran():
     t = np.linspace(0, 20 * T, 401)
     with pytest.raises(ValueError, match="reset sequence did not run"):
         reset_release_cycle(t, np.zeros_like(t), 1.8)
+
+
+def test_cm_excursion():
+    t = np.linspace(0, 10 * T, 10001)
+    cm = np.full_like(t, 0.9)
+    cm[np.argmin(abs(t - (4 * T + P2_END)))] = 0.93     # a sample at the end of p2
+    cm[np.argmin(abs(t - (6 * T + 10e-9)))] = 0.85      # mid p1: instantaneous only
+    cm[np.argmin(abs(t - (0.5 * T)))] = 1.5             # before the first cycle judged
+    sampled, peak = cm_excursion(t, cm, np.arange(2, 10), 0.9)
+    assert sampled == pytest.approx(0.03)
+    assert peak == pytest.approx(0.05)
+    assert P1_END < T / 2 < P2_END < T

@@ -11,6 +11,10 @@ kn_clkgen from a 20 MHz 50 % clk into the gates it drives in kn_core, kn_dac, bo
 
 kn_ota + kn_cmfb (switched, as transistors), kn_bias, kn_clkgen from a 20 MHz clk. Only the common mode moves: the OTA's inputs sit at vcmi and each output carries 0.5 pF (an estimate of an integrator's output load, Ci2 and wiring; the differential loop is the ota and settle benches'). Start-up: the operating point at t = 0 leaves the sense capacitors with whatever charge it finds (an arbitrary start, as at power-up); startup_cycles counts the cycles until the output common mode at the end of p1 (22 ns into the cycle) stays within 5 mV of its final value. Step: kn_cmfb's vcm input steps from 0.85 to 0.90 V at the start of cycle 16; cmfb_settle_cycles counts the cycles from the step until the output common mode at the end of p1 (22 ns into the cycle) stays within 0.5 mV (1 % of the step) of out_cm_final, its value at the end of p1 in the last cycle (36 cycles in all). Time step 0.1 ns: at 0.25 ns the sampled common mode jumped by 1.5..2 mV from cycle to cycle (numerical charge error), which read as slow settling. the phases' other loads (kn_core, kn_dac, the other kn_cmfb): the architecture's estimates.
 
+### cmloop.sp
+
+kn_core, both kn_ota, both kn_cmfb and kn_bias, phases held static as in ota.sp (p1: the sense capacitors alone on cmc, the refresh capacitors switched to vcm and vbcm; p2: the refresh capacitors across the sense capacitors through kn_cmfb's own switches). The differential loops stay closed: each OTA's inputs sit on the core's summing nodes, whose 1 GOhm DC paths are ota.sp's, and vsw sets both outputs' differential level (0, +0.5 and -0.5 V). Each OTA's common-mode loop is broken at cmc, between kn_cmfb's cmc node and the OTA's top-source gates, by a single-ended Tian probe: a 0 V source in series (+ at the gates) and a current injected into kn_cmfb's node, one OTA at a time; T = (Tv Ti - 1)/(Tv + Ti + 2), pm = 180 + phase of T where |T| falls through 1. The method was checked on a loop of ideal elements with a known answer (a transconductor into R and C, a second pole, feedback through a capacitive divider onto a capacitive input, a 1 GOhm DC path): phase margin, crossover and gain within 1e-8 of the hand formula. kn_cmfb's cmc node touches only capacitors, gates and off switches: 1 GOhm to kn_cmfb's continuous equivalent, vbcm + out_cm - vcm, sets its DC level and is open above a few kHz. cm_loop_db is |T| at 100 kHz, where kn_cmfb's capacitors alone close the loop (above the 1 GOhm paths' corners, below the OTA's common-mode pole); cm_dc_loop_db_* is |T| at 1 Hz, through the continuous equivalent. Per-case names: _a1p1 .. _a2p2, with _plus and _minus for vsw = +-0.5 V. Loop curves in cmloop_a<k><case>.txt.
+
 ### comparator.sp
 
 kn_comparator clocked by an ideal 20 MHz strobe (high 24 ns of each 50 ns cycle, as kn_clkgen's strobe: rising at p1's fall, falling before p1's rise). Each input is A2's held output modelled as 1 pF with 1 kOhm to its source (tau = 1 ns, settled well before the next strobe). Cycles 0..12: binary search for the trip point (the input-referred offset): after decision k the differential input steps by 32 mV / 2^k against the decision (13 steps, +-64 mV range, 8 uV). Cycles 13..15: the trip point +1 mV, -1 mV, +1 mV (decision time of both signs, kickback), so the 1 mV test holds under mismatch too. 16 cycles (800 ns).
@@ -29,7 +33,7 @@ kn_dac driven by kn_clkgen (its phases carry their switch loads, as in the clkge
 
 ### modulator.sp
 
-kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 0: reset for 8 cycles, then convert. 32 + 256 cycles (design review, finding 9): the post script (benches/modulator_post.py) takes dout once a cycle, drops the first 32 cycles, recovers the tone from the next 256 by quadrature demodulation and prints stf_err_db against the ideal signal transfer |STF| = 1, and v1_max and v2_max, the largest differential states at the ends of the integrating phases. power_mw is the transient average over the 256 cycles of the supply's power, the 20 uA bench current included (it is drawn from the same supply). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC).
+kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 0: reset for 8 cycles, then convert. 32 + 256 cycles (design review, finding 9): the post script (benches/modulator_post.py) takes dout once a cycle, drops the first 32 cycles, recovers the tone from the next 256 by quadrature demodulation and prints stf_err_db against the ideal signal transfer |STF| = 1, and v1_max and v2_max, the largest differential states at the ends of the integrating phases. power_mw is the transient average over the 256 cycles of the supply's power, the 20 uA bench current included (it is drawn from the same supply). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC). The post script also prints cm1_dev_mv and cm2_dev_mv, the largest excursion of A1's and A2's output common mode from 0.9 V at the ends of p1 and p2 (22 and 47 ns into each cycle) from the first cycle out of reset to the end, and cm1_dev_peak_mv, cm2_dev_peak_mv, its largest instantaneous value over the same span; printed only, no row.
 
 ### ota.sp
 
@@ -66,4 +70,4 @@ benches/ota.sp's circuit, vsw = 0; default solver (KLU breaks .noise) dv1, dv2: 
 
 ### benches/overload.sp
 
-modulator.sp's set-up; input +3 dBFS to cycle nsw, then -6 dBFS to cycle nend. 26 cycles of overload after reset, 96 cycles demodulated at the end; overload_post.py reads the recovery
+modulator.sp's set-up; input +3 dBFS to cycle nsw, then -6 dBFS to cycle nend. 26 cycles of overload after reset, 96 cycles demodulated at the end; overload_post.py reads the recovery. It also prints the output common modes' excursions from 0.9 V as modulator_post.py does (cm1_dev_mv, cm2_dev_mv, cm1_dev_peak_mv, cm2_dev_peak_mv), over the whole run after reset; printed only, no row.

@@ -55,6 +55,42 @@ the outputs carry Cr as well; in p1, while A2 settles, only Cs. Minimum transmis
 output common mode 3 mV above the continuous equivalent at tt (15 mV with 1/0.15 and 2/0.35
 switches, 19 mV with nfets alone on the cmc side).
 
+### Common-mode loop
+We break each OTA's common-mode loop at cmc (benches/cmloop.sp, design review, finding 27):
+kn_cmfb itself with its switches held in p1 or in p2, the extracted core's loading with both
+differential loops closed, outputs at 0 and -+0.5 V differential, and a single-ended Tian
+probe between kn_cmfb's cmc node and the OTA's top-source gates; 1 GOhm to the continuous
+equivalent (vbcm + out_cm - vcm) sets cmc's DC level. On a loop of ideal elements (two
+poles, capacitive divider onto a capacitive input) the probe gave the hand formula's margin,
+crossover and gain within 1e-8. Worst of the 12 cases (2 OTAs, 2 phases, 3 output levels),
+signoff sim cmloop on 2026-12-22 at tt 06:40:52, ss_cold 06:41:02, ss_hot 06:41:15 and
+ff_hot 06:41:27 UTC: phase margin 85.9, 79.1, 81.5 and 88.3 deg (row cm_phase_margin, >=
+60); crossover 24.4 .. 45.6, 24.3 .. 52.1, 21.6 .. 44.3 and 22.0 .. 40.3 MHz; loop gain at
+100 kHz 25.8 .. 30.5, 24.3 .. 29.1, 25.7 .. 30.8 and 25.4 .. 30.1 dB (28.3 .. 30.5 dB at 1
+Hz through the continuous equivalent).
+
+The crossover is k 2gm / (2 pi C), one pole: gm of each top source (1.41 mS at 136 uA, tt),
+k = 2Cs/(2Cs + Cgate) = 0.21 in p1 (Cgate = 2 x 189 fF) and 2(Cs + Cr)/(2(Cs + Cr) + Cgate)
+= 0.44 in p2, C the outputs' common-mode load. The OTA's common-mode gain, about 40 dB (the
+loop gain at 100 kHz over k), is less than its differential gain because the summing nodes
+follow the outputs through Ci and the tail (13.6 kOhm at tt) turns that into current against
+the outputs. In p2 k doubles but A1's outputs carry Cx and A2's Cd and Cr, so the crossover
+is lower there (21.6 .. 36.6 MHz against 35.2 .. 52.1 MHz in p1). The other poles are far:
+at tt the phase is -96 .. -109 deg at 100 MHz. The lowest margin, p2 at ss_cold, is Cr
+reaching cmc through kn_cmfb's minimum switches, a pole-zero pair near the crossover: with
+those four switches ten times wider (a scratch run, not kept) it was 96.5 deg at 49 MHz
+against 79.1 deg at 31 MHz. kn_cmfb needs no change for the margin.
+
+The loop's DC level shift is one, so an error of vbcm goes 1:1 to the outputs: in cmloop the
+output common mode sits 14 .. 16 (tt), 4 .. 7 (ss_cold), 13 (ss_hot) and 25 .. 26 mV
+(ff_hot) above vcm, the distance between vbcm and the level of cmc at which the OTA balances
+(kn_bias's concern). Large signals, the whole circuit at tt (printed, no row): overload
+(2026-12-22 06:26 to 06:33 UTC) the outputs' common mode within 26.5 (A1) and 29.6 mV (A2)
+of 0.9 V at the ends of p1 and p2, 158 and 130 mV at its instantaneous peak, 4 to 7 ns into
+a p1 of the +3 dBFS stretch; -6 dBFS modulator run (06:27 to 06:40 UTC) 24.3 and 25.0 mV at
+the phases' ends, 35.5 and 48.7 mV at its peak, 3 ns into p1 of the third cycle out of
+reset.
+
 ### kn_bias
 Every branch mirrors the 20 uA bench current: no self-biased loop, so no start-up. Order of
 dependence ibias -> vbpc, vbp -> vbnc -> vbn -> vbcm. Mirrors that set OTA currents are
