@@ -1,12 +1,13 @@
 kn_clkgen bench: non-overlap, delayed-phase lag, edges and strobe timing
 .param tck=50n
+.param ibias=20u
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} 5n 0.1n 0.1n {tck/2-0.1n} {tck})
 Xdut clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss ibias kn_clkgen
 * bias reference, own supply
 Vddb vddb 0 {vdd}
-Iib vddb ibias 20u
+Iib vddb ibias {ibias}
 Xbias ibias vbp vbpc vbnc vbn vbcm vddb vss kn_bias
 * phase loads, gates and wiring (estimate)
 Cp1 p1 0 0.11p  $ core 48 (2x 8/0.15, 2x 16/0.15 n) + cmfb 3 + wire 60 fF
@@ -20,7 +21,7 @@ Cp2db p2db 0 0.29p  $ core 177 + dac 11 + wire 100 fF
 * one comparator's clock input
 Cst strobe 0 20f
 .control
-save vdd#branch v(vdd) v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(strobe)
+save vdd#branch @iib[current] v(vdd) v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(strobe)
 tran 20p 200n
 let vh = v(vdd)[0]/2
 let v10 = 0.1*v(vdd)[0]
@@ -132,8 +133,10 @@ let strobe_fall_after_clk_ns = (tstf - 155.05e-9)*1e9
 * supply current (mean over cycle 3) as a power check
 meas tran iavg avg i(Vdd) from=105n to=155n
 let power_uw = -iavg*v(vdd)[0]*1e6
+meas tran ibias_avg avg @iib[current] from=105n to=155n
+let ibias_ua = ibias_avg*1e6
 print nonoverlap_ns nonoverlap_max_ns delay_min_ns delay_max_ns edge_ns bar_skew_ns
-print strobe_rise_ns strobe_fall_ns power_uw
+print strobe_rise_ns strobe_fall_ns power_uw ibias_ua
 print p1_fall_after_clk_ns p2_rise_after_clk_ns p2d_rise_after_clk_ns p2_fall_after_clk_ns p1_rise_after_clk_ns p1d_rise_after_clk_ns strobe_rise_after_clk_ns strobe_fall_after_clk_ns
 .endc
 .end
