@@ -24,12 +24,15 @@ Ble loop_en 0 V = v(lein)*{vdd}
 Bq q 0 V = v(qin)*{vdd}
 Vk kick 0 0
 Xdut q loop_en kick p1d p1db p2 p2b p2d p2db vrefp vrefn vcm dacp dacn vdd vss kn_dac
-* Cb0, two 72 fF units a side, top plates on a virtual ground at vcmi
+* Cb0, two 72 fF units a side, top plates on an ideal virtual ground at vcmi = 0.6 V
 Vvg vg 0 0.6
 XCb0p0 vg dacp sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 XCb0p1 vg dacp sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 XCb0n0 vg dacn sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 XCb0n1 vg dacn sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+* plate wiring (estimate, as in the dac bench)
+Cwp dacp 0 30f
+Cwn dacn 0 30f
 .include sources.inc
 .control
 save v(vdd) v(p1) v(p1d) v(dacp) v(dacn) v(vrefp) v(vrefn) vrefp#branch
@@ -50,10 +53,10 @@ while k < 9
   let tdf = 30n + 50n*k - 1n
   meas tran tf1 when v(p1d)=$&vh fall=1 td=$&tdf
   meas tran tp1 when v(p1)=$&vh fall=1 td=$&tdf
-  * read as p1 ends: p1d's own fall couples 0.2 % onto the plates later
+  * read as p1 ends: p1d's own fall reaches the plates from 0.15 ns before its mid-rail crossing
   let tread = tp1
   let lvp = lp[k]
-  let lvn = 1.8 - lp[k]
+  let lvn = 1.15 + 0.65 - lp[k]
   meas tran vp find v(dacp) at=$&tread
   meas tran vn find v(dacn) at=$&tread
   let e = abs(vp - lvp)

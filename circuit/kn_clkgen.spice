@@ -26,17 +26,17 @@ XNOR1pb x1 p2d NOR1_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XG1p y1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gap stage reset
 XG1n y1 x1 g1m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
 XG1s g1m nbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA ramp
-XG1c vss y1 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ gap timing capacitance
+XG1c vss y1 vss vss sky130_fd_pr__nfet_01v8 w=2.07 l=1 ad=0.6003 as=0.6003 pd=4.72 ps=4.72  $ gap timing capacitance, centres the window
 XK1n k1 y1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ramp sensor
 XK1p k1 nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA load
 XH1n h1 k1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ buffer; 2/0.15 for matching
 XH1p h1 k1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR1n a1 h1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ buffer, fan-out 2
 XR1p a1 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD1ps d1p nbp vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58  $ 68 uA: lag of p_kd falling
+XD1ps d1p nbp vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=1 ad=7.656 as=7.656 pd=53.38 ps=53.38  $ 66 uA: lag of p_kd falling
 XD1pw z1 a1 d1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch
 XD1nw z1 a1 d1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
-XD1ns d1n nbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 50 uA: lag of p_kd rising
+XD1ns d1n nbn vss vss sky130_fd_pr__nfet_01v8 w=9.9 l=1 ad=2.871 as=2.871 pd=20.38 ps=20.38  $ 50 uA: lag of p_kd rising
 XD1cn vss z1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ lag capacitance
 XD1cp vdd z1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ lag capacitance
 XE1n ad1 z1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restoring inverter
@@ -73,17 +73,17 @@ XNOR2pb x2 p1d NOR2_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XG2p y2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gap stage reset
 XG2n y2 x2 g2m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
 XG2s g2m nbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA ramp
-XG2c vss y2 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ gap timing capacitance
+XG2c vss y2 vss vss sky130_fd_pr__nfet_01v8 w=2.07 l=1 ad=0.6003 as=0.6003 pd=4.72 ps=4.72  $ gap timing capacitance, centres the window
 XK2n k2 y2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ramp sensor
 XK2p k2 nbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA load
 XH2n h2 k2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ buffer; 2/0.15 for matching
 XH2p h2 k2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR2n a2 h2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ buffer, fan-out 2
 XR2p a2 h2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD2ps d2p nbp vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58  $ 68 uA: lag of p_kd falling
+XD2ps d2p nbp vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=1 ad=7.656 as=7.656 pd=53.38 ps=53.38  $ 66 uA: lag of p_kd falling
 XD2pw z2 a2 d2p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch
 XD2nw z2 a2 d2n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
-XD2ns d2n nbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 50 uA: lag of p_kd rising
+XD2ns d2n nbn vss vss sky130_fd_pr__nfet_01v8 w=9.9 l=1 ad=2.871 as=2.871 pd=20.38 ps=20.38  $ 50 uA: lag of p_kd rising
 XD2cn vss z2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ lag capacitance
 XD2cp vdd z2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ lag capacitance
 XE2n ad2 z2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restoring inverter

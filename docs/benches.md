@@ -5,7 +5,7 @@ the sign-off (signoff/kilonotch.toml names each bench's rows).
 
 ### clkgen.sp
 
-kn_clkgen from a 20 MHz 50 % clk into the gates it drives in kn_core, kn_dac, both kn_cmfb and kn_rstlatch, plus an estimate of the phase wiring. Temperature and supply are signoff's (the row runs at temp = -40 and 85 C too). Length: 4 clock cycles (200 ns); figures from clk's fall at 130 ns and its rise at 155 ns. Mid-rail crossings for timing, 10-90 % for edges. Non-overlap: every falling early/delayed phase of one against every rising early/delayed phase of the other, both transitions. the 20 uA reference into kn_bias, whose ibias net kn_clkgen mirrors; fed from their own supply so that power_uw stays kn_clkgen's. Loads: gate charge over a full swing / vdd, tt 27 C, each block's netlist with its nets at their levels and one phase group stepped at a time (ngspice charge run, 2026-12-21 22:27 UTC; 0.82..1.18x of it from ss -40 C to ff 85 C), + phase wiring, an ESTIMATE until the core is extracted: 60 fF early, 100 fF delayed (the core's strips, scaled from a draft extraction to the wider switches, + 30 fF of route).
+kn_clkgen from a 20 MHz 50 % clk into the gates it drives in kn_core, kn_dac, both kn_cmfb and kn_rstlatch, plus an estimate of the phase wiring. Temperature and supply are signoff's (the row runs at temp = -40 and 85 C too). Length: 4 clock cycles (200 ns); figures from clk's fall at 130 ns and its rise at 155 ns. Mid-rail crossings for timing, 10-90 % for edges. Non-overlap: every falling early/delayed phase of one against every rising early/delayed phase of the other, both transitions. the reference current into kn_bias, whose ibias net kn_clkgen mirrors; fed from their own supply so that power_uw stays kn_clkgen's. The reference is the parameter ibias, 20 uA unless a row sets it: the ibias rows run at 18 and 22 uA, the IP's tolerance of -+10 % (design review, finding 28); ibias_ua prints what the source carried, to show that the row's value reached the deck. Loads: gate charge over a full swing / vdd, tt 27 C, each block's netlist with its nets at their levels and one phase group stepped at a time (ngspice charge run, 2026-12-21 22:27 UTC; 0.82..1.18x of it from ss -40 C to ff 85 C), + phase wiring, an ESTIMATE until the core is extracted: 60 fF early, 100 fF delayed (the core's strips, scaled from a draft extraction to the wider switches, + 30 fF of route).
 
 ### cmfb.sp
 
@@ -26,6 +26,10 @@ Checks the control timing of kn_ctrl as the analog decks will see it (the archit
 ### dac.sp
 
 kn_dac driven by kn_clkgen (its phases carry their switch loads, as in the clkgen bench), with Cb0's bottom plates as loads (100 fF a side + 30 fF wiring; the top plate sits at a summing node, modelled as ground). Ideal bench references vrefp 1.15 V, vrefn 0.65 V, vcm 0.90 V. clk rises at 5 ns + 50 ns k (p1 of cycle k), falls at 30 ns + 50 ns k (p2 of cycle k). Control (q, loop_en, kick) from ideal sources, 0.1 ns edges: changes 0.3 ns after clk falls (start of p2, while p1d is still closed: finding 4's race) cycle 1 idle; 2 convert q = 1; 3 convert q = 0; 4 kick; 5 idle; kick rises 3.5 ns after clk rises in cycle 6 (inside p1): cycle 6 stays idle, cycle 7 kicks; kick falls 3.5 ns after clk rises in cycle 7 (inside p1): cycle 7 still kicks, cycle 8 idle; loop_en = 1, q = 1 from 0.3 ns after clk falls in cycle 8: cycle 8 idle, cycle 9 convert q = 1. 10 cycles (510 ns). kn_clkgen times its gap and lags from the 20 uA bias reference: kn_bias's diode carries it.
+
+### dac_refs.sp
+
+kn_dac as in dac.sp, through the datasheet's references (sources.inc's kn_refs: 100 Ohm and 10 pF at each pin) into Cb0 as drawn: two 72 fF MIM units a side (cap_mim_m3_1 5.85 x 5.85), top plates on an ideal virtual ground at vcmi = 0.6 V, and 30 fF of plate wiring (estimate). Convert mode from cycle 1 (loop_en = 1), q = 1 0 1 1 0 0 1 0 in cycles 1 to 8, changing 0.3 ns after clk falls; every p1d takes a plate from vcm to each reference. Cycles 2 to 8 are read (460 ns). dac_ref_err_pct: the worse plate's distance from its ideal level (1.15 or 0.65 V) as p1 falls, when the top plate's switch opens, as a share of vrefp - vrefn = 0.5 V (design review, finding 29); p1d's own fall reaches the plates from about 0.15 ns before its mid-rail crossing, so the read is not taken against p1d. dac_ref_settle_ns (printed only): the longest time from p1d's rise until a plate first comes within 0.1 % of its level. vrefp_dip_mv: vrefp's largest dip within p1d.
 
 ### modulator.sp
 

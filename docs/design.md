@@ -83,8 +83,21 @@ dacn = vrefn when q = 1, swapped when q = 0; ring-down with kick = 1, dacp = vre
 so no edge reaches the switches during p1 or p1d (finding 4); q too, since the next decision
 starts at p1's fall while p1d is still closed. Each switch's n and p gates are driven by one
 gate straight from the phases, so they move within one gate delay and the plates follow p1d
-by about 0.1 ns. dac bench with kn_clkgen (signoff run 2026-12-21 19:23 UTC): plates within
-0.1 % 0.63 ns after p1d rises at tt, 0.80 ns at ss_hot (1 ns allowed).
+by about 0.1 ns. dac bench with kn_clkgen (`signoff sim signoff/kilonotch.toml dac`,
+2026-12-22 07:12 to 07:14 UTC): plates within 0.1 % 0.62 ns after p1d rises at tt, 0.78 ns
+at ss_hot (1 ns allowed), with ideal references.
+
+#### The reference dip
+With the datasheet's references (100 Ohm and 10 pF at each pin) each p1d moves a plate and
+its Cb0 (144 fF, top plate on a virtual ground, and about 30 fF of wiring) from vcm to a
+reference: a dip of 4.8 to 5.4 mV on vrefp, about 50 fC from its 10 pF, that recovers with
+100 Ohm x 10 pF = 1 ns (design review, finding 29). The plates reach 0.1 % of the 0.5 V step 2.9 to 3.2 ns after
+p1d rises, not 0.6 to 0.8 ns, and p1 lasts about 23 ns, so at the end of p1 the error is
+below what the solver resolves (dac_refs bench, `signoff sim signoff/kilonotch.toml
+dac_refs`, every corner, 2026-12-22 07:16 to 07:17 UTC: at most 4e-5 %, 0.1 % allowed). The
+bench reads the plates as p1 falls, when the top plate's switch opens; p1d's own fall reaches
+the plates from about 0.15 ns before its mid-rail crossing, which is no settling error. A faster clock, a larger resistance or a smaller decoupling capacitor
+eats this margin first.
 
 ### kn_clkgen
 Non-overlapping two-phase generator (cross-coupled NOR) from clk, its delays timed by
@@ -99,7 +112,7 @@ copy of the reference and C inverted gates: loaded inverter chains spread too mu
 corners (docs/failures.md). Gap stage: 40 uA ramps y_k down from vdd once x_k rises; a
 3/0.15 nfet loaded by 60 uA senses it, so k_k rises when y_k falls below that nfet's VGS,
 lowest where the devices are fast: the ramp is longest there and offsets the faster NOR and
-drivers. Phase-delay stage: a current-starved inverter (48 uA down, 60 uA up) into two 0.8/1
+drivers. Phase-delay stage: a current-starved inverter (50 uA down, 66 uA up) into two 0.8/1
 gates, restored by an inverter whose pfet is pfet_01v8_lvt (a plain pfet turned on far below
 mid-rail at ss, 1.71 V, -40 C, and stretched that corner's lags). Local bias: four copies of
 the reference diode (80 uA) into a pfet diode, 40 uA into an nfet diode, both decoupled, so
@@ -109,10 +122,39 @@ from a_k and its complement three inverters, so the two cross mid-rail together.
 NOR(a1, clk delayed) and four stages: it rises just after p1 falls and falls well before p1
 rises. Final drivers (n/p, um, L 0.15): p1/p2 16/32, p1b/p2b 28/56, p1d/p2d 16/48,
 p1db/p2db 40/80, for 10-90 % edges <= 0.2 ns. clkgen bench, schematic, every corner at -40
-and 85 C (signoff sim, 2026-12-22 00:01 UTC): non-overlap 0.937 to 1.012 ns, largest 1.700
-to 1.815 ns, lags 0.357 to 0.420 ns, edges <= 0.097 ns, 0.50 to 0.65 mW; 10 fixed-seed
-mismatch samples (00:02 UTC): largest 1.766 to 1.858 ns at ss -40 C, smallest 0.895 to
-0.949 ns at ff -40 C.
+and 85 C, ibias 20 uA (`signoff sim signoff/kilonotch.toml clkgen`, 2026-12-22 07:02 to 07:12
+UTC): non-overlap 0.951 to 1.023 ns, largest 1.650 to 1.768 ns, lags 0.345 to 0.380 ns, edges
+<= 0.097 ns, 0.50 to 0.65 mW; 10 fixed-seed mismatch samples: largest 1.843 ns (mean + 3
+sigma) at ss -40 C, smallest 0.883 ns (mean - 3 sigma) at ff -40 C.
+
+#### The clock window against ibias
+The IP takes ibias = 20 uA -+10 % (design review, finding 28). Every delay here is either a
+ramp timed by a copy of ibias or a gate delay, so the window moves nearly as 1/ibias. At the
+tight corners, -40 C, from 18 to 22 uA (the run above): at ss_cold the largest non-overlap
+falls 0.056 ns per uA (1.892 to 1.668 ns), at ff_hot the smallest 0.037 ns per uA (1.032 to
+0.884 ns), and the smallest lag 0.014 ns per uA. Probed on the design before this change
+(plain ngspice on its clkgen decks, 2026-12-22 06:35 UTC), the smallest non-overlap at ff,
+-40 C, 22 uA is 0.62 ns of ramps (y_k and k_k) and 0.25 ns of gates; at ss, -40 C, 18 uA,
+0.63 and 0.45 ns. The ramps are the same at these two ends (the fast corner's longer
+ramp offsets its larger current); the gates are 1.8 times slower at ss. So a larger share of
+gate delay would widen the window over the corners by more than it narrows it over ibias,
+and we kept the ramps.
+
+The design before this had the window 0.871 to 1.943 ns over the corners and both ends, and
+at 3 sigma (the same command, 06:26 to 06:33 UTC) 0.813 ns (ff, -40 C, 22 uA) and 2.030 ns
+(ss, -40 C, 18 uA): over 2.0. The largest non-overlap is the gap plus the falling lag of one
+phase and the rising lag of the other, and the falling lag was 0.03 ns longer than the
+rising one. We matched the falling lag to the
+rising one (the phase-delay stage's pull-up source 24 to 26.4 um, 60 to 66 uA), shortened
+both to about 0.32 ns where they are shortest (ff, -40 C, 22 uA; pull-down 9.6 to 9.9 um),
+and lengthened the gap ramp by 0.013 ns (gap capacitance 2 to 2.07 um) to centre the window:
+0.884 to 1.892 ns over the corners and both ends, 0.825 and 1.975 ns at 3 sigma, lags 0.321
+to 0.411 ns. The margins are thin: 0.025 ns at each end, against a 3 sigma taken from 10
+samples, itself uncertain by about a quarter. The shortest lag at 3 sigma (ff, -40 C, 22 uA)
+is 0.304 ns, not a row (a scratch configuration with the mismatch rows alone, 06:57 UTC).
+Four copies of the nfet diode and of its pfet feed, shared by both phases, did not narrow
+the 10-sample spread (2.041 ns at 3 sigma, 07:01 UTC): with more devices the same seeds give
+other draws, so such trials compare poorly.
 
 ### kn_rstlatch
 rst_int through a latch transparent while p2 is high, buffered onto the core's 30 reset gates
