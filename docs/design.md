@@ -88,16 +88,17 @@ by about 0.1 ns. dac bench with kn_clkgen (`signoff sim signoff/kilonotch.toml d
 at ss_hot (1 ns allowed), with ideal references.
 
 #### The reference dip
-With the datasheet's references (100 Ohm and 10 pF at each pin) each p1d moves a plate and
-its Cb0 (144 fF, top plate on a virtual ground, and about 30 fF of wiring) from vcm to a
-reference: a dip of 4.8 to 5.4 mV on vrefp, about 50 fC from its 10 pF, that recovers with
-100 Ohm x 10 pF = 1 ns (design review, finding 29). The plates reach 0.1 % of the 0.5 V step 2.9 to 3.2 ns after
-p1d rises, not 0.6 to 0.8 ns, and p1 lasts about 23 ns, so at the end of p1 the error is
-below what the solver resolves (dac_refs bench, `signoff sim signoff/kilonotch.toml
-dac_refs`, every corner, 2026-12-22 07:16 to 07:17 UTC: at most 4e-5 %, 0.1 % allowed). The
-bench reads the plates as p1 falls, when the top plate's switch opens; p1d's own fall reaches
-the plates from about 0.15 ns before its mid-rail crossing, which is no settling error. A faster clock, a larger resistance or a smaller decoupling capacitor
-eats this margin first.
+With the datasheet's references (100 Ohm and 10 pF at each pin) each p1d moves a plate and its
+Cb0 (144 fF, top plate on a virtual ground, and about 30 fF of wiring) from vcm to a
+reference: a dip of 4.8 to 5.4 mV on vrefp, about 50 fC from its 10 pF, that recovers with 100
+Ohm x 10 pF = 1 ns (design review, finding 29). The plates reach 0.1 % of the 0.5 V step 2.9
+to 3.2 ns after p1d rises, not 0.6 to 0.8 ns, and p1 lasts about 23 ns, so at the end of p1
+the error is below what the solver resolves (dac_refs bench, `signoff sim
+signoff/kilonotch.toml dac_refs`, every corner, 2026-12-22 07:16 to 07:17 UTC: at most 4e-5 %,
+0.1 % allowed). The bench reads the plates as p1 falls, when the top plate's switch opens;
+p1d's own fall reaches the plates from about 0.15 ns before its mid-rail crossing, which is no
+settling error. A faster clock, a larger resistance or a smaller decoupling capacitor eats
+this margin first.
 
 ### kn_clkgen
 Non-overlapping two-phase generator (cross-coupled NOR) from clk, its delays timed by
