@@ -209,7 +209,7 @@ USER = [
     ("row", "settling_ibias", "A2's settling to 0.1 % of the loop's largest step, ibias 18 and 22 uA", "ns"),
     ("row", "nonoverlap_max_ibias", "Largest non-overlap of the phases, ibias 18 and 22 uA", "ns"),
     ("row", "nonoverlap_min_ibias", "Smallest non-overlap of the phases, ibias 18 and 22 uA", "ns"),
-    ("row", "dac_real_refs", "DAC plate error at the end of p1, references from 100 Ohm and 10 pF", "% of vref step"),
+    ("row", "dac_ref_error", "DAC plate error at the end of p1, references from 100 Ohm and 10 pF", "% of vref step"),
 ]
 
 

@@ -72,6 +72,10 @@ benches/ota.sp's circuit, p1 loading; figures for the model (kilonotch/modelpara
 
 benches/ota.sp's circuit, vsw = 0; default solver (KLU breaks .noise) dv1, dv2: top-plate charge / Ci (docs/noise.md) OTA devices only; aliases of fs/4 summed
 
+### model/ota_offset.sp
+
+A1 and A2 alone with kn_bias, each in unity differential feedback through behavioural sources (sum_p - sum_n = out_p - out_n about vcmi) and the continuous CMFB equivalent; one operating point. os1_mv, os2_mv are each OTA's summing nodes' difference at balance, the input offset the integrator sees. The model bench runs it, and benches/comparator.sp as comparator_mm, under the corner's header with the kit's mismatch models switched on (MC_MM_SWITCH = 1, the only difference between the kit's tt and tt_mm sections) and seed 1: one fixed-seed draw, the sign-off's first mismatch sample's seed.
+
 ### benches/overload.sp
 
 modulator.sp's set-up; input +3 dBFS to cycle nsw, then -6 dBFS to cycle nend. 26 cycles of overload after reset, 96 cycles demodulated at the end; overload_post.py reads the recovery. It also prints the output common modes' excursions from 0.9 V as modulator_post.py does (cm1_dev_mv, cm2_dev_mv, cm1_dev_peak_mv, cm2_dev_peak_mv), over the whole run after reset; printed only, no row.
