@@ -14,13 +14,13 @@ XM4 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.9
 * vbn: one sink finger, wide-swing
 XM12 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.571 l=0.5 ad=1.3256 as=1.3256 pd=9.722 ps=9.722
 XM12C vbn vbpc p2 vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.5 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XM13C vbn vbnc n3 vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-XM13 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vbcm: one OTA output branch at 1/10
-XM7 r1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM8 vbcm vbnc r1 vss sky130_fd_pr__nfet_01v8 w=19.2 l=1 nf=4 ad=5.568 as=5.568 pd=38.98 ps=38.98
-XM9 r3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13.71 l=0.5 nf=3 ad=3.976 as=3.976 pd=28 ps=28
-XM9C vbcm vbpc r3 vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.5 nf=3 ad=6.264 as=6.264 pd=43.78 ps=43.78
-XM10 vbcm vbpc r2 vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.5 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XM11 r2 vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.5 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XM13C vbn vbnc n3 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM13 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vbcm: one OTA output branch at 1/10 (5 sink fingers less 2.2 tail fingers)
+XM7 r1 vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM8 vbcm vbnc r1 vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=2 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XM9 r3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.056 l=0.5 nf=2 ad=2.9162 as=2.9162 pd=20.692 ps=20.692
+XM9C vbcm vbpc r3 vdd sky130_fd_pr__pfet_01v8 w=15.84 l=0.5 nf=2 ad=4.5936 as=4.5936 pd=32.26 ps=32.26
+XM10 vbcm vbpc r2 vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.5 nf=2 ad=6.264 as=6.264 pd=43.78 ps=43.78
+XM11 r2 vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=21.384 l=0.75 nf=2 ad=6.2014 as=6.2014 pd=43.348 ps=43.348
 .ends kn_bias

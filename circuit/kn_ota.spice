@@ -1,19 +1,19 @@
 .subckt kn_ota inp inn outp outn cmc vbp vbpc vbnc vbn vdd vss
-* tail 600 uA, gm/ID 10; V_SD 0.33 V at ss_cold
-XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=274.2 l=0.5 nf=60 ad=79.52 as=79.52 pd=548.98 ps=548.98
-* input pair, lvt for headroom; L 0.5: gm/ID 12.5, less Cgg
-XMIP fp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=340 l=0.5 nf=17 ad=98.6 as=98.6 pd=680.58 ps=680.58
-XMIN fn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=340 l=0.5 nf=17 ad=98.6 as=98.6 pd=680.58 ps=680.58
-* sinks 400 uA, L 2, gm/ID 6.3: quiet
-XMSP fp vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=40 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMSN fn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=40 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* nmos cascodes 100 uA; folding pole far above crossover
-XMCP outn vbnc fp vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=10 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMCN outp vbnc fn vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=10 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* pmos cascodes 100 uA, gm/gds 110
-XMQP outn vbpc qp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
-XMQN outp vbpc qn vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
-* top sources on cmc; V_SD 0.25 V for swing
-XMUP qp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
-XMUN qn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* tail 460 uA, 44 fingers; V_SD 0.36 V at ss_cold
+XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=201.124 l=0.5 nf=44 ad=58.326 as=58.326 pd=402.828 ps=402.828
+* input pair, lvt for headroom; L 0.5: gm/ID 14, less Cgg
+XMIP fp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=440 l=0.5 nf=22 ad=127.6 as=127.6 pd=880.58 ps=880.58
+XMIN fn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=440 l=0.5 nf=22 ad=127.6 as=127.6 pd=880.58 ps=880.58
+* sinks 500 uA, above the tail: a fully steered pair leaves each cascode 20 uA or more
+XMSP fp vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=6 nf=50 ad=116 as=116 pd=800.58 ps=800.58
+XMSN fn vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=6 nf=50 ad=116 as=116 pd=800.58 ps=800.58
+* nmos cascodes 265 uA
+XMCP outn vbnc fp vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=18 ad=41.76 as=41.76 pd=288.58 ps=288.58
+XMCN outp vbnc fn vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=18 ad=41.76 as=41.76 pd=288.58 ps=288.58
+* pmos cascodes 265 uA; L 0.5, little output capacitance
+XMQP outn vbpc qp vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 nf=18 ad=62.64 as=62.64 pd=432.58 ps=432.58
+XMQN outp vbpc qn vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 nf=18 ad=62.64 as=62.64 pd=432.58 ps=432.58
+* top sources on cmc; L 0.75 for gain, V_SD 0.25 V
+XMUP qp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=213.84 l=0.75 nf=18 ad=62.0136 as=62.0136 pd=428.26 ps=428.26
+XMUN qn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=213.84 l=0.75 nf=18 ad=62.0136 as=62.0136 pd=428.26 ps=428.26
 .ends kn_ota

@@ -25,22 +25,58 @@ so every Ci holds vcm - vcmi and no differential charge (finding 6). The unit is
 Fully differential folded cascode. Input pair pfet_01v8_lvt at vcmi = 0.60 V: a plain pfet
 needs 1.1 to 1.25 V of source-gate voltage and has no headroom at 1.71 V (finding 2). The
 output common mode (0.90 V) is set through cmc, the top sources' gate, by kn_cmfb; kn_bias's
-vbcm is the level of cmc at which the OTA's currents balance. Currents: tail 600 uA, sinks
-400 uA, output branches 100 uA a side: about 0.8 mA from vdd. Sizes from the gm/ID tables
-(kilonotch/tables.py, |VDS| = 0.9 V); every mirror ratio with kn_bias is a finger count.
-Gain = Gm (Rn || Rp), Rn = (gm + gmb) ro of the nmos cascode times (ro pair || ro sink): the
-lengths of sinks (2) and cascodes (1) are set by Rn. Noise set the rest (docs/noise.md): the
-kit's nfet_01v8 carries about 2.3 times 4kT gm of drain noise against about 1 for the pfets,
-so the sinks run at gm/ID 6.3 (40 fingers of 2.0 um) and the output branches at 100 uA, which
-leaves the sinks half of the OTA's noise instead of two thirds; the pair's L is 0.5, not 0.6
-(less gate capacitance on the summing node, more beta while an integrator holds). This
-cost 1.5 dB of gain (worst 62.35 dB, ss_hot, against the 60 dB row) and bought 1.7 dB of
-noise and 1.2 ns of A2's settling at ss_hot (CI on a clean clone, commit 95f78af,
-2026-12-22 04:03 to 04:27 UTC, against the first OTA's signoff run of 02:31 UTC; three
-recorded attempts: signoff/pending,
-noise_estimate). The nmos cascodes' Cgg/gm keeps the folding-node pole well above the loops'
-crossovers (80 to 270 MHz). The top sources' V_SD of about 0.25 V leaves an output room to
-rise with its cascode still saturated.
+vbcm is the level of cmc at which the OTA's currents balance. Currents: tail 460 uA (44
+fingers), sinks 500 uA (50 fingers), output branches about 265 uA a side: about 1 mA from
+vdd. Each sink carries more than the whole tail (1.045 at ff_hot to 1.08 at ss_cold, by the
+operating point), so a fully steered pair still leaves each nmos cascode 20 to 35 uA and no
+cascode cuts off (design review, finding 25). Sizes from the gm/ID tables
+(kilonotch/tables.py); every mirror ratio with kn_bias is a finger count, the vbcm replica
+excepted (below). Gain = Gm (Rn || Rp), Rn = (gm + gmb) ro of the nmos cascode times (ro pair
+|| ro sink). With the branches at 265 uA instead of 82 uA, Rout would have fallen by 3: we
+got it back with long sinks (8/6 fingers, gm/ID 7.8 at tt), the pair at L 0.5 and 440 um
+(gm/ID 14 at tt), the top sources at L 0.75, and cascodes wide enough (8/1 nmos, 12/0.5 pmos) to
+keep their margins at +-0.25 V of output swing, which set the bench's worst gain. The
+cascodes are no wider, and the pmos cascodes no longer: capacitance at the outputs slows A2
+in p1 directly: a 40/1 pmos cascode raised the gain at ss_hot by 2.2 dB and cut A2's
+crossover there from 76 to 58 MHz (ota bench). The top sources' L stays 0.75: at L 1 their
+gate capacitance on cmc took the CMFB to 10 cycles at ss_cold.
+
+What it costs. Power: ota bench supply 2.10 mA at tt with both OTAs and kn_bias, against 1.70
+mA before, so the modulator should draw about 3.62 + 1.8 x 0.40 = 4.34 mW. Noise: the branch
+devices now carry 3 times the current, and the OTAs' part of the noise estimate rose by about
+3 dB, the total by 1.5 to 1.9 dB (docs/noise.md's method on model/ota_noise.sp, schematic
+core, unit 72 fF: -60.48, -62.97, -60.51, -58.89 dBFS at tt, ss_cold, ss_hot, ff_hot against
+-62.24, -64.48, -62.06, -60.80 with the OTA before; scratch runs, 2026-12-22 07:05 UTC). The
+sinks stay the largest term (about 45 % of A1's in p1), then the nmos cascodes (their noise
+reaches the output through the folding node's capacitance) and the top sources; wider or
+longer sinks, cascodes or top sources moved the total by 0.3 dB at most. Why not 1.2 times:
+the power row leaves the OTAs about 2.1 mA, and 2S = 2.4 T at S = 1.2 T leaves a tail of
+about 420 uA, whose gm settles A2 at ss_hot in 19.2 ns (tail 40, sinks 48 fingers; settle
+bench at ss_hot, 06:54 UTC) with nothing left for the -10 % ibias end (about 1 ns slower).
+The settle bench shows the margin in the loop's own step: the smallest branch current through
+the 0.8 V step is 108 to 164 uA at the slow corners and both ibias ends.
+
+### A2 through the loop's largest step (settle bench)
+benches/settle.sp drives Cx and Cd together: v2 from +0.40 to -0.40 V with v1 = 0
+(docs/benches.md). Runs: `signoff sim -j 1 --out build/signoff/settle_ss_cold
+signoff/kilonotch.toml settle --corner ss_cold` (2026-12-22 07:08 to 07:11 UTC) and the same
+at ss_hot (--out build/signoff/settle_ss_hot, 07:07 to 07:08 UTC); settle.txt of each run. In
+both, nothing moves in the first 1 ns after p1 rises (p1d, then the plates), then the pair
+takes a step of 250 to 290 uA out of the 460 uA tail: the p side's nmos cascode falls from
+262 to 146 uA (ss_hot; 254 to 124 uA at ss_cold) within 1 ns and the n side's rises to 398 uA
+(413), the folding node fp rises by 40 mV (0.398 to 0.437 V at ss_hot, 0.303 to 0.341 V at
+ss_cold) and fn falls by about 20 mV; both are back within 2 mV by 10 ns. The outputs cross
+at about 3 ns; the largest slope is 0.31 V/ns (ss_hot) and 0.36 V/ns (ss_cold), and the
+product with tau (2.40, 2.06 ns) is 0.75 V: the step is about at the slewing onset, so A2
+settles nearly as one pole from the start. The output common mode moves by at most 21 mV
+(ss_hot) and 9 mV (ss_cold) during the step and returns. No cascode cuts off, and the pair
+keeps 0.71 V (ss_hot) and 0.99 V (ss_cold) across it. Settling to 0.1 %: 17.99 ns at ss_hot
+and 15.48 ns at ss_cold (20 ns row); tau 2.40 and 2.06 ns. The same bench with the OTA before
+(tail 633 uA, sinks 398 uA; ss_cold, 06:41 UTC): the p side's cascode current fell to 0.07 uA
+for 1.7 ns, fp rose to 0.593 V and the output common mode fell to 0.839 V, although A2 still
+settled in 13.3 ns (tau 1.79 ns). The error at the settled value against the infinite-gain
+charge value is 0.36 (ss_cold) and 0.48 % (ss_hot) of the step (static_err_pct); the residual
+at the end of a normal p1 is under 0.01 % of the step (resid_p1_pct).
 
 ### kn_cmfb
 Switched-capacitor common-mode feedback, its own leaf so that the ota bench can put its
@@ -59,12 +95,15 @@ switches, 19 mV with nfets alone on the cmc side).
 Every branch mirrors the 20 uA bench current: no self-biased loop, so no start-up. Order of
 dependence ibias -> vbpc, vbp -> vbnc -> vbn -> vbcm. Mirrors that set OTA currents are
 wide-swing cascoded so that each reference device sees the V_DS of the OTA device it copies,
-with the OTA's finger widths. vbpc puts the OTA's pmos cascode sources about 0.25 V under
-vdd; vbnc puts the folding nodes at 0.30 (ss_cold) to 0.39 V (ss_hot). vbcm copies one OTA
-output branch at 1/10 (4 sink fingers and their cascode, less 3 tail fingers, leave one
-top-source finger, wide-swing connected). Left: the OTA tail's V_SD differs from this
-mirror's, so the output common mode sits a few mV high. About 80 uA from vdd at tt, 100 uA
-with ibias.
+with the OTA's finger widths (one 8/6 sink finger and one 8/1 cascode finger for vbn). vbpc
+puts the OTA's pmos cascode sources about 0.25 V under vdd; vbnc puts the folding nodes at
+0.30 (ss_cold) to 0.40 V (ss_hot). vbcm copies one OTA output branch at 1/10: 5 sink fingers
+less 2.2 tail fingers leave 1/10 of the top source (two fingers of its length), wide-swing
+connected; the 2.2 tail fingers and the replica's cascode fingers are not the OTA's finger
+widths, a few percent of the replica's current, which the CMFB takes up. Left: the OTA tail's
+V_SD differs from this mirror's, so the tail runs about 6 % over its 440 uA of fingers and
+the output common mode sits a few mV high (ota bench 0.903 to 0.907 V). About 100 uA from vdd
+at tt, 120 uA with ibias.
 
 ### kn_comparator
 StrongARM latch and a NOR SR latch. It evaluates while the strobe is high and precharges
