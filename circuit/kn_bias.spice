@@ -22,5 +22,5 @@ XM8 vbcm vbnc r1 vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=2 ad=4.176 as=4.176 p
 XM9 r3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.056 l=0.5 nf=2 ad=2.9162 as=2.9162 pd=20.692 ps=20.692
 XM9C vbcm vbpc r3 vdd sky130_fd_pr__pfet_01v8 w=15.84 l=0.5 nf=2 ad=4.5936 as=4.5936 pd=32.26 ps=32.26
 XM10 vbcm vbpc r2 vdd sky130_fd_pr__pfet_01v8 w=21.6 l=0.5 nf=2 ad=6.264 as=6.264 pd=43.78 ps=43.78
-XM11 r2 vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=21.384 l=0.75 nf=2 ad=6.2014 as=6.2014 pd=43.348 ps=43.348
+XM11 r2 vbcm vdd vdd sky130_fd_pr__pfet_01v8 w=14.256 l=0.5 nf=2 ad=4.1342 as=4.1342 pd=29.092 ps=29.092
 .ends kn_bias

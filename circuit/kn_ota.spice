@@ -13,7 +13,7 @@ XMCN outp vbnc fn vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=18 ad=41.76 as=41.76 
 * pmos cascodes 265 uA; L 0.5, little output capacitance
 XMQP outn vbpc qp vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 nf=18 ad=62.64 as=62.64 pd=432.58 ps=432.58
 XMQN outp vbpc qn vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 nf=18 ad=62.64 as=62.64 pd=432.58 ps=432.58
-* top sources on cmc; L 0.75 for gain, V_SD 0.25 V
-XMUP qp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=213.84 l=0.75 nf=18 ad=62.0136 as=62.0136 pd=428.26 ps=428.26
-XMUN qn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=213.84 l=0.75 nf=18 ad=62.0136 as=62.0136 pd=428.26 ps=428.26
+* top sources on cmc; V_SD 0.25 V, gate area kept small for kn_cmfb
+XMUP qp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=142.56 l=0.5 nf=18 ad=41.3424 as=41.3424 pd=285.7 ps=285.7
+XMUN qn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=142.56 l=0.5 nf=18 ad=41.3424 as=41.3424 pd=285.7 ps=285.7
 .ends kn_ota

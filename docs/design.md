@@ -33,50 +33,58 @@ cascode cuts off (design review, finding 25). Sizes from the gm/ID tables
 (kilonotch/tables.py); every mirror ratio with kn_bias is a finger count, the vbcm replica
 excepted (below). Gain = Gm (Rn || Rp), Rn = (gm + gmb) ro of the nmos cascode times (ro pair
 || ro sink). With the branches at 265 uA instead of 82 uA, Rout would have fallen by 3: we
-got it back with long sinks (8/6 fingers, gm/ID 7.8 at tt), the pair at L 0.5 and 440 um
-(gm/ID 14 at tt), the top sources at L 0.75, and cascodes wide enough (8/1 nmos, 12/0.5 pmos) to
-keep their margins at +-0.25 V of output swing, which set the bench's worst gain. The
-cascodes are no wider, and the pmos cascodes no longer: capacitance at the outputs slows A2
-in p1 directly: a 40/1 pmos cascode raised the gain at ss_hot by 2.2 dB and cut A2's
-crossover there from 76 to 58 MHz (ota bench). The top sources' L stays 0.75: at L 1 their
-gate capacitance on cmc took the CMFB to 10 cycles at ss_cold.
+got part of it back with long sinks (8/6 fingers, gm/ID 7.8 at tt), the pair at L 0.5 and
+440 um (gm/ID 14 at tt), and cascodes wide enough (8/1 nmos, 12/0.5 pmos) to keep their
+margins at +-0.25 V of output swing, which set the bench's worst gain: 60.69 dB at ss_hot
+(ota bench, 2026-12-22 07:26 UTC), against 62.35 dB before. Three things stopped us short of
+more. Capacitance at the outputs slows A2 in p1 directly: a 40/1 pmos cascode raised the gain
+at ss_hot by 2.2 dB and cut A2's crossover there from 76 to 58 MHz. The top sources' gate
+area loads cmc: at L 1 the CMFB took 10 cycles at ss_cold, and at L 0.75 (4.5 times the
+first OTA's area, +0.8 dB) kn_cmfb brought the outputs up from their start near 0 V so slowly
+that they were still at 1.07 V when reset let go, and the summing nodes' common mode fell to
+0.530 V (ringdown at tt, 07:17 UTC; reset_common_mode_2 missed). At L 0.5 (twice the first
+area) the outputs sit at 0.95 V from 300 ns and the summing nodes read 0.588 and 0.582 V
+(ringdown at tt, 07:27 to 07:30 UTC). A shorter pair would be faster but loses its ro.
 
 What it costs. Power: ota bench supply 2.10 mA at tt with both OTAs and kn_bias, against 1.70
-mA before, so the modulator should draw about 3.62 + 1.8 x 0.40 = 4.34 mW. Noise: the branch
-devices now carry 3 times the current, and the OTAs' part of the noise estimate rose by about
-3 dB, the total by 1.5 to 1.9 dB (docs/noise.md's method on model/ota_noise.sp, schematic
-core, unit 72 fF: -60.48, -62.97, -60.51, -58.89 dBFS at tt, ss_cold, ss_hot, ff_hot against
--62.24, -64.48, -62.06, -60.80 with the OTA before; scratch runs, 2026-12-22 07:05 UTC). The
-sinks stay the largest term (about 45 % of A1's in p1), then the nmos cascodes (their noise
-reaches the output through the folding node's capacitance) and the top sources; wider or
-longer sinks, cascodes or top sources moved the total by 0.3 dB at most. Why not 1.2 times:
-the power row leaves the OTAs about 2.1 mA, and 2S = 2.4 T at S = 1.2 T leaves a tail of
-about 420 uA, whose gm settles A2 at ss_hot in 19.2 ns (tail 40, sinks 48 fingers; settle
-bench at ss_hot, 06:54 UTC) with nothing left for the -10 % ibias end (about 1 ns slower).
-The settle bench shows the margin in the loop's own step: the smallest branch current through
-the 0.8 V step is 108 to 164 uA at the slow corners and both ibias ends.
+mA before; the modulator drew 4.352 mW at tt (signoff sim of the modulator bench, 07:04 to
+07:16 UTC, with the top sources at L 0.75, which carry the same currents: the ota bench's
+supply reads 2.10 mA with either). Noise: the branch devices now carry 3 times the current,
+and the OTAs' part of the noise estimate rose by about 3 dB, the total by 1.5 to 1.9 dB
+(docs/noise.md's method on model/ota_noise.sp, schematic core, unit 72 fF: -60.49, -62.98,
+-60.52, -58.89 dBFS at tt, ss_cold, ss_hot, ff_hot against -62.24, -64.48, -62.06, -60.80
+with the OTA before; scratch runs, 2026-12-22 07:30 UTC). The sinks stay the largest term
+(about 45 % of A1's in p1), then the nmos cascodes (their noise reaches the output through the
+folding node's capacitance) and the top sources; wider or longer sinks, cascodes or top
+sources moved the total by 0.3 dB at most. Why not 1.2 times: the power row leaves the OTAs
+about 2.1 mA, and 2S = 2.4 T at S = 1.2 T leaves a tail of about 420 uA, whose gm settles A2
+at ss_hot in 19.2 ns (tail 40, sinks 48 fingers; settle bench at ss_hot, 06:54 UTC) with
+nothing left for the -10 % ibias end (about 1 ns slower). The settle bench shows the margin
+in the loop's own step: the smallest branch current through the 0.8 V step is 108 to 164 uA
+at the slow corners and both ibias ends.
 
 ### A2 through the loop's largest step (settle bench)
 benches/settle.sp drives Cx and Cd together: v2 from +0.40 to -0.40 V with v1 = 0
 (docs/benches.md). Runs: `signoff sim -j 1 --out build/signoff/settle_ss_cold
-signoff/kilonotch.toml settle --corner ss_cold` (2026-12-22 07:08 to 07:11 UTC) and the same
-at ss_hot (--out build/signoff/settle_ss_hot, 07:07 to 07:08 UTC); settle.txt of each run. In
+signoff/kilonotch.toml settle --corner ss_cold` (2026-12-22 07:25 to 07:28 UTC) and the same
+at ss_hot (--out build/signoff/settle_ss_hot, 07:28 to 07:32 UTC); settle.txt of each run. In
 both, nothing moves in the first 1 ns after p1 rises (p1d, then the plates), then the pair
-takes a step of 250 to 290 uA out of the 460 uA tail: the p side's nmos cascode falls from
-262 to 146 uA (ss_hot; 254 to 124 uA at ss_cold) within 1 ns and the n side's rises to 398 uA
+takes a step of 250 to 290 uA out of the 460 uA tail: the p side's nmos cascode falls from 262
+to 146 uA (ss_hot; 255 to 124 uA at ss_cold) within 1 ns and the n side's rises to 398 uA
 (413), the folding node fp rises by 40 mV (0.398 to 0.437 V at ss_hot, 0.303 to 0.341 V at
-ss_cold) and fn falls by about 20 mV; both are back within 2 mV by 10 ns. The outputs cross
-at about 3 ns; the largest slope is 0.31 V/ns (ss_hot) and 0.36 V/ns (ss_cold), and the
-product with tau (2.40, 2.06 ns) is 0.75 V: the step is about at the slewing onset, so A2
-settles nearly as one pole from the start. The output common mode moves by at most 21 mV
-(ss_hot) and 9 mV (ss_cold) during the step and returns. No cascode cuts off, and the pair
-keeps 0.71 V (ss_hot) and 0.99 V (ss_cold) across it. Settling to 0.1 %: 17.99 ns at ss_hot
-and 15.48 ns at ss_cold (20 ns row); tau 2.40 and 2.06 ns. The same bench with the OTA before
-(tail 633 uA, sinks 398 uA; ss_cold, 06:41 UTC): the p side's cascode current fell to 0.07 uA
-for 1.7 ns, fp rose to 0.593 V and the output common mode fell to 0.839 V, although A2 still
-settled in 13.3 ns (tau 1.79 ns). The error at the settled value against the infinite-gain
-charge value is 0.36 (ss_cold) and 0.48 % (ss_hot) of the step (static_err_pct); the residual
-at the end of a normal p1 is under 0.01 % of the step (resid_p1_pct).
+ss_cold) and fn falls by about 20 mV; both are back within 2 mV by 10 ns. The outputs cross at
+about 3 ns; the largest slope is 0.31 V/ns (ss_hot) and 0.36 V/ns (ss_cold), and its product
+with tau (2.40, 2.06 ns) is 0.75 V: the step is about at the slewing onset, so A2 settles
+nearly as one pole from the start. The output common mode moves by at most 17 mV (ss_hot) and
+10 mV (ss_cold) during the step and returns. No cascode cuts off, and the pair keeps 0.71 V
+(ss_hot) and 0.99 V (ss_cold) across it. Settling to 0.1 %: 18.00 ns at ss_hot and 15.48 ns
+at ss_cold (20 ns rows); 18.91 and 16.23 ns with ibias at 18 uA, 17.23 and 14.83 ns at 22 uA.
+The same bench with the OTA before (tail 633 uA, sinks 398 uA; ss_cold, 06:41 UTC): the p
+side's cascode current fell to 0.07 uA for 1.7 ns, fp rose to 0.593 V and the output common
+mode fell to 0.839 V, although A2 still settled in 13.3 ns (tau 1.79 ns). The error at the
+settled value against the infinite-gain charge value is 0.39 (ss_cold) and 0.50 % (ss_hot)
+of the step (static_err_pct, the gain's); the residual at the end of a normal p1 is under
+0.01 % of the step (resid_p1_pct).
 
 ### kn_cmfb
 Switched-capacitor common-mode feedback, its own leaf so that the ota bench can put its
