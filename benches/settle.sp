@@ -54,7 +54,7 @@ Rcm2 cmc2 vbcm 1e9
 set num_threads=1
 save v(p1) v(p2) v(out1p) v(out1n) v(out2p) v(out2n) v(vdd) v(xa2.fp) v(xa2.fn) v(xa2.tail)
 + @m.xa2.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xa2.xmcn.msky130_fd_pr__nfet_01v8[id]
-tran 20p 480n 0 20p
+tran 20p 480n 0 0.1n
 let vh = v(vdd)[0]/2
 let v1 = v(out1p) - v(out1n)
 let v2 = v(out2p) - v(out2n)

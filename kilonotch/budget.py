@@ -15,8 +15,9 @@ CHANNEL_HZ = 2.0 * measure.BAND_HZ  # 200 kHz around fs/4
 IN_BAND = CHANNEL_HZ / (FS_HZ / 2.0)
 FS_POWER = loop.FS_VOLTS ** 2 / 2.0  # V^2 of a 0 dBFS sine
 
-# OTA worst DC gain, dB: ota bench, CI run on a clean clone, 2026-12-21 23:04 UTC
-OTA_GAIN_DB = {"tt": 67.4, "ss_cold": 68.6, "ss_hot": 63.9, "ff_hot": 65.9}
+# OTA worst DC gain, dB: ota bench with the OTA whose sinks carry more than its tail,
+# signoff sim at each corner, extracted core, 2026-12-22 07:25 to 07:26 UTC
+OTA_GAIN_DB = {"tt": 64.2, "ss_cold": 65.3, "ss_hot": 60.7, "ff_hot": 62.4}
 # ring-down of the same run (extracted core, all effects), for comparison
 RINGDOWN = {"tt": (-0.186, 0.9988), "ss_cold": (-0.148, 0.9992),
             "ss_hot": (-0.179, 0.9986), "ff_hot": (-0.162, 0.9983)}
@@ -49,7 +50,7 @@ NOISE_BOUND_DBFS = -64.0
 NOISE_UNDER_Q_DB = 10.0
 
 COUPLING_LIMIT_FF = 0.6             # a side across Ci2 (architecture); not extracted yet
-SETTLE_ERR = 1e-3                   # 0.1 % at 15.7 ns, settle bench, ss_cold, same run
+SETTLE_ERR = 1e-4                   # resid_p1_pct 0.009 % at ss_hot, settle bench, 07:28 UTC
 
 # Injection (ESTIMATE). Bottom-plate sampling: the early switches open first with
 # their channel at vcmi or the virtual ground, so their charge is signal-independent
