@@ -192,3 +192,46 @@ tone, plain ngspice on CI's modulator deck, 03:56 to 04:01 UTC) both show it; th
 equations too. Fix: none built. A pseudo-random dither at the quantizer did not break it in
 the loop equations (04:02 UTC) and cost 8 to 13 dB of peak SNDR. The datasheet gives the
 usable input range (about -30 to 0 dBFS); signoff/pending: low_level_lock.
+
+## A cascode cut off in the loop's largest step (kn_ota)
+Cause: the sinks carried 398 uA against a 633 uA tail (ss_cold); A2's 0.8 V step steers
+the pair past 400 uA, so one nmos cascode fell to 0.07 uA for 1.7 ns, its folding node
+rose to 0.593 V and the output common mode dropped to 0.839 V (settle bench with the
+loop's largest step on the first OTA, ss_cold, signoff sim 2026-12-22 06:41 UTC). Fix:
+sinks 500 uA over a 460 uA tail, so a fully steered pair leaves each cascode 22 to 35 uA;
+through the step the smallest cascode current is 124 uA (ss_cold) and 146 uA (ss_hot).
+
+## Gain, settling and the CMFB lost on the way to the new OTA (kn_ota)
+Cause and fix, in the order met (signoff sim of the ota, settle and cmfb benches,
+2026-12-22 06:30 to 07:25 UTC): tripling the branch currents at the old lengths left
+57.1 dB of gain at ss_hot, mended by sinks at L 6 and wider cascodes; a 40/1 pmos cascode
+and a smaller tail made A2 settle in 22.5 ns at ss_cold, mended by a 12/0.5 cascode and 44
+tail fingers; top sources at L 1 loaded cmc and the CMFB took 10 cycles at ss_cold, and at
+L 0.75 the outputs were still at 1.07 V when reset let go (reset_common_mode_2 0.530 V at
+tt, ringdown 07:17 UTC), mended by L 0.5 (0.582 V).
+
+## Multi-finger devices read 11 % off in scratch decks (kn_ota)
+Cause: scratch decks ran without signoff's start-up file, whose ngbehavior=hsa changes how
+nf is read; the sinks' current read 11 % high, so the sink-to-tail ratio looked better than
+it is. Fix: every scratch run takes signoff's .spiceinit.
+
+## The settle bench's held value read inside a switching glitch (benches/settle.sp)
+Cause: the first version took v2 at p1's rise, where the switches' charge moves it, and
+static_err_pct read 0.67 to 1.36 %. Fix: v2 is held 0.1 ns before p2 falls.
+
+## Largest non-overlap over 2 ns at 3 sigma with 18 uA of ibias (kn_clkgen)
+Cause: the window moves nearly as 1/ibias, the falling lag was 0.03 ns longer than the
+rising one, and the lags were 0.34 ns where shortest: mean + 3 sigma 2.030 ns at ss -40 C
+with 18 uA (signoff sim of clkgen, 2026-12-22 06:26 to 06:33 UTC). Fix: the falling lag
+matched to the rising one (pull-up source 24 to 26.4 um, pull-down 9.6 to 9.9 um), both
+shortened to about 0.32 ns where shortest, and the gap's timing gate widened 2 to 2.07 um
+to centre the window: 1.975 ns (18 uA, ss -40 C) and 0.825 ns (22 uA, ff -40 C) at 3 sigma
+(07:02 to 07:12 UTC). On the way a pull-up of 30 um took the falling lag to 0.269 ns at ff
+-40 C, 22 uA, and 27 um left 0.295 ns at 3 sigma; a longer nbn mirror (L 2) cut the rising
+lag to 0.12 ns by its drains' charge sharing, and four copies of the bias diodes did not
+narrow the spread (2.041 ns): both reverted.
+
+## The DAC's plate error read at p1d's own edge (benches/dac_refs.sp)
+Cause: reading 50 ps before p1d's mid-rail fall catches p1d's edge, which reaches the
+plates from about 0.15 ns before that crossing: 0.086 % at tt (06:32 UTC). Fix: the error
+is read as p1 falls, when the top plate's switch opens.
