@@ -18,7 +18,7 @@ CROSSINGS = {
     "ff_hot_highc": ("ff", 1.89, 85, "high"),
 }
 # the block benches: the whole-modulator decks are the sign-off's
-BENCHES = ("switches", "ota", "settle", "cmfb", "clkgen", "comparator", "dac")
+BENCHES = ("switches", "ota", "settle", "cmfb", "cmloop", "clkgen", "comparator", "dac", "dac_refs")
 
 
 def load():

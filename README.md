@@ -111,20 +111,21 @@ On a fresh machine, from the project's root:
     make typ     # the whole modulator at typical: -6 dBFS tone 50 kHz above fs/4
     make test    # pytest, then signoff run whole on each configuration in signoff/
 
-Each installs what it needs first: the Python packages of requirements.txt into
-build/pydeps (pip), kn_core's netlist from its unit map, kn_ctrl for d_cosim, and the drawn
-core (build/gds/kn_core.gds). `make test` is the test command; `.ci/run` runs it, then
-`make spectrum datasheet`, and prints signoff/pending. Other targets:
+Each installs what it needs first: the Python packages of requirements.txt, at their exact
+versions, into build/pydeps (pip), kn_core's netlist from its unit map, kn_ctrl for
+d_cosim, and the drawn core (build/gds/kn_core.gds, `make gds`). Neither writes a tracked
+file. `make test` is the test command; `.ci/run` runs it, then `make spectrum datasheet`,
+and prints signoff/pending. Other targets:
 
 - `make spectrum`: the model's 65536-point Hann spectra at tt and at the worst corner, and
   SNDR against input level at every corner, into docs/plots/ (from the sign-off's last run of
   the model bench, or one `signoff sim` of it a corner when there is none).
-- `make datasheet`: docs/datasheet.md with its plots, from the sign-off's last results (it
-  runs the sign-off first when there are none) and the design notes in docs/.
+- `make datasheet`: docs/datasheet.md and docs/rows.md (every row) with their plots, from
+  the sign-off's last results (it runs the sign-off first when there are none).
 - `make logic` (kn_ctrl's Icarus benches) and `make flow` (kn_ctrl through the stock
   OpenROAD flow, into build/flow).
-- `make layout` (draws kn_core with gdstk, its switches from Magic's kit generator, and
-  writes docs/kn_core_layout.png), `make budget` (the error budget, docs/budget.md), `make
+- `make gds` (draws kn_core with gdstk, its switches from Magic's kit generator), `make
+  layout` (the same, and writes docs/kn_core_layout.png), `make budget` (the error budget, docs/budget.md), `make
   crossings` (each block's bench at the crossings of the specification's ranges,
   docs/corners.md; outside CI), `make ringdown` (the opened loop at typical), `make corners`
   (the whole sign-off of the modulator), `make tables` (gm/ID tables under build/tables/),
@@ -136,7 +137,7 @@ What the benches give the IP, and what a user must give it (benches/sources.inc)
 from 1 kOhm or less a side (an IF amplifier's output); each reference pin (vrefp 1.15 V,
 vrefn 0.65 V, vcm 0.90 V, vcmi 0.60 V) from 100 Ohm or less with 10 pF to vss at the pin;
 clk 20 MHz at 50 % duty from a buffer (edges about 0.1 to 0.25 ns at the pin); 20 uA into
-ibias. The input must stay above about -30 dBFS: below about -35 dBFS the one-bit loop
+ibias (18 to 22 uA accepted). The input must stay above about -30 dBFS: below about -35 dBFS the one-bit loop
 locks at a fixed point and the tone is lost (the model, docs/model.md; signoff/pending:
 low_level_lock).
 

@@ -235,3 +235,9 @@ narrow the spread (2.041 ns): both reverted.
 Cause: reading 50 ps before p1d's mid-rail fall catches p1d's edge, which reaches the
 plates from about 0.15 ns before that crossing: 0.086 % at tt (06:32 UTC). Fix: the error
 is read as p1 falls, when the top plate's switch opens.
+
+## CMFB settling read 16 cycles at a crossing (benches/cmfb.sp)
+Cause: at ff, 1.89 V, -40 C the sampled output common mode jittered by -+0.5 mV from cycle
+to cycle after the step (make crossings, 2026-12-22 07:50 UTC), against the bench's 0.5 mV
+band; the circuit is periodic, so this was the solver's charge error at the fastest edges.
+Fix: a 0.05 ns step ceiling in the bench (5 cycles, smooth to 1 uV; 42 against 33 CPU-s).

@@ -56,3 +56,23 @@ budget at both; the row's 20 ns at ss_cold is judged by the sign-off.
 | 15 | A 6 x 6 um unit site breaks the MIM spacing rules | the pitch comes from the rules in the script (capm.2b, capm.11, capm.8 with via2.4's growth, m3 and via enclosures), asserted before the GDS is written: 7.65 x 7.60 um for the 5.85 um capm of the 72 fF unit; bottom plates picked up through a via2 tab and a met2 bar onto met1 tracks under the array, no met3 between units | zero DRC errors in the kit's KLayout deck and Magic's full rules (kilonotch_core, drc) | shown |
 | 16 | The sum2 to out2 coupling figure misreads the notch | kn_core's row is the effective Cd/Ci2, Cx/Ci2 and Cr/Ci1 by charge over clocked cycles (benches/core_ratio.sp), each within 0.16 %; the raw couplings are printed beside it (benches/core_ratio_post.py) | kilonotch_core's rows ratio_cd_ci2, ratio_cx_ci2, ratio_cr_ci1 at every corner | shown |
 | 17 | kT/C at the low-capacitance corner | make budget sizes the unit there: 50 fF gave -62.71 dBFS of kT/C alone at 85 C (the architecture's -63.3 was at 27 C), so the unit is 72 fF | make budget's noise table (docs/budget.md); the estimate from .noise at ff_hot: kT/C -64.34, OTAs -60.77, total -59.19 dBFS (finding 7) | kT/C shown; total over budget |
+
+## Review of the fourth-order and decimator plan
+
+Findings 18 to 23 are about parts that are not built yet: the fourth-order version and the
+decimator, which come after the repairs below. Each fix is in the plan; the run that shows
+it is to come with its part.
+
+| # | finding | fix in the plan | test or run that will show it | status |
+|---|---|---|---|---|
+| 18 | The fourth-order ring-down runs away (A's ring drives B at B's own pole) | In ring-down B's Ca0 samples vcm through a switch on the p2-latched loop_en, so each resonator rings on its own kick | The fourth-order ring-down's states and both fitted poles at every corner | open: not built |
+| 19 | The noise targets could not be met at 7 mW | Targets from make budget's fourth-order table: dynamic range >= 54 dB, peak >= 53 dB, power <= 8 mW, 58 dB as a stretch | make budget's fourth-order table; the model's sweep at every corner | open: not built |
+| 20 | CI time of the fourth order | A shorter ring-down, one model bench for both loops, faults on short benches, a CPU-second table, the whole run under 180 CPU-minutes | CI's own log and docs/benches.md's table | open: not built |
+| 21 | w2 passes 0.5 V at -2 dBFS | B scaled by 2/3 | The fourth-order modulator run's state rows; the model's state maxima over phases | open: not built |
+| 22 | The decimator's image row fails on second-order streams | The image judged against the stream's own mirror; the absolute 60 dB on fourth-order streams | kn_decim's bench | open: not built |
+| 23 | Half-bands cannot correct the CIC's droop | One decimate-by-4 FIR with the droop in its target | kn_decim's passband and alias rows | open: not built |
+
+## Review of the second and third landings
+
+| # | finding | fix as built | test or run that shows it | status |
+|---|---|---|---|---|
