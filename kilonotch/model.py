@@ -232,8 +232,9 @@ def _kick_cycle(ctl, start):
 
 def ringdown(params=None, sim=None):
     """Ring-down notch: reset, kick from kn_ctrl, v2 fitted once a cycle from
-    RING_FIT_FROM cycles after the kick over RING_CYCLES cycles, noise off."""
-    p = dict(params or {}, sn1=0.0, sn2=0.0)
+    RING_FIT_FROM cycles after the kick over RING_CYCLES cycles, noise and the
+    mismatch draw's offsets off (the nominal transistors' ring-down has neither)."""
+    p = dict(params or {}, sn1=0.0, sn2=0.0, os1=0.0, os2=0.0)
     r = run(p, cycles=KICK_AT + RING_FIT_FROM + RING_CYCLES, mode="ringdown", states=True, sim=sim)
     k = _kick_cycle(r.ctl, 0)
     if k != KICK_AT:
@@ -300,9 +301,14 @@ def mode_changes(params=None, sim=None, lone=None):
     k = _kick_cycle(r.ctl, c1)
     if k != c1 + KICK_AT:
         raise ValueError(f"mode changes: kick in cycle {k}, kn_ctrl's timing gives {c1 + KICK_AT}")
-    fit = _ring_fit(r.v2, k)
+    # with noise and offsets on, a heavily damped ring may not fit: its notch is then not given
+    try:
+        fit = _ring_fit(r.v2, k)
+        notch, radius = fit.notch_err_pct, fit.radius
+    except ValueError:
+        notch = radius = float("nan")
     out = dict(sndr_convert1_db=measure.sndr_db(r.bits[w1], f),
-               notch_ringdown_pct=fit.notch_err_pct, radius_ringdown=fit.radius,
+               notch_ringdown_pct=notch, radius_ringdown=radius,
                sndr_convert2_db=measure.sndr_db(r.bits[w3], f),
                convert2_bits_equal_convert1=bool(np.array_equal(r.bits[w1], r.bits[w3])))
     if lone is not None:

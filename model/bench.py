@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import subprocess
@@ -17,7 +18,6 @@ BLOCKS = [
     ("ota_swing", "model/ota_swing.sp", None, []),
     ("ota_noise", "model/ota_noise.sp", None, []),
     ("settle", "benches/settle.sp", None, ["settle_ns", "p1_ns"]),
-    ("comparator", "benches/comparator.sp", None, ["comp_offset_mv"]),
     ("comparator_mm", "benches/comparator.sp", None, ["comp_offset_mv"]),
     ("offsets", "model/ota_offset.sp", None, ["os1_mv", "os2_mv"]),
     ("ringdown", "benches/ringdown.sp", "benches/ringdown_post.py", ["notch_err_pct", "pole_radius"]),
@@ -145,7 +145,10 @@ def main():
     for k, v in params.items():
         print(f"param_{k} = {v:.6g}")
     for k, v in out.items():
-        print(f"{k} = {v:.6g}")
+        if math.isfinite(v):
+            print(f"{k} = {v:.6g}")
+        else:
+            print(f"note: {k} not given ({v})")
 
 
 if __name__ == "__main__":
