@@ -22,8 +22,8 @@ Xctrl clk rst_n ringdown dout rst_int loop_en kick bit ctrl_cosim
 .options klu
 .control
 set num_threads=1
-tran 2n 14.4u
-meas tran idd_avg avg i(Vdd) from=1.6u to=14.4u
+tran 2n 13.6u
+meas tran idd_avg avg i(Vdd) from=0.8u to=13.6u
 let power = -idd_avg * v(vdd)[0] * 1000
 echo "power_mw = $&power"
 let v1 = v(xmod.out1p) - v(xmod.out1n)

@@ -11,7 +11,7 @@ from kilonotch.waves import T, cm_excursion, per_cycle, read_wrdata, reset_relea
 FS = 20e6
 F_TONE = 5.05e6
 AMPLITUDE_FS = 0.5        # -6 dBFS: 0.25 V differential against a full scale of 0.5 V
-SKIP, KEEP = 32, 256
+SKIP, KEEP = 16, 256
 BIT_AT = 20e-9            # within each cycle: mid p1, the bit held by the SR latch
 STATE_AT = 22e-9          # within each cycle: end of p1
 VCM = 0.9

@@ -22,6 +22,8 @@ SOURCE = {
     "model": "model",
     "core_ratio": "extracted core",
     "cmfb": "schematic",
+    "cmloop": "schematic OTAs, extracted core as load",
+    "dac_refs": "schematic",
     "switches": "schematic",
     "clkgen": "schematic",
     "comparator": "schematic",
@@ -74,13 +76,11 @@ def limit_text(row):
 
 
 def source(bench, vals):
-    """model, schematic or extracted, as the sign-off ran the row."""
-    if bench == "model":
-        return "model"
-    nets = {n for _, _, n in vals if n}
-    if not nets:
-        return SOURCE.get(bench, bench)
-    return ", ".join(sorted(nets))
+    """What a row's bench simulates: the sign-off's netlist column reads "schematic" for every
+    bench of a models configuration, including those that simulate kn_core's extraction."""
+    if bench not in SOURCE:
+        raise KeyError(f"bench {bench} is not in the datasheet's SOURCE table")
+    return SOURCE[bench]
 
 
 def spread(vals):
@@ -101,7 +101,7 @@ def characteristics(rows, values, run_id):
         about = row["about"].replace("|", "\\|")
         if not vals:
             out.append(f"| {about} | {limit_text(row)} | | not measured | | "
-                       f"{row.get('unit', '')} | | {SOURCE.get(bench, bench)} | {run_id} |")
+                       f"{row.get('unit', '')} | | {source(bench, None)} | {run_id} |")
             continue
         lo, typ, hi, where = spread(vals)
         stretch = " (stretch)" if row.get("stretch") else ""
