@@ -37,7 +37,7 @@ kn_dac as in dac.sp, through the datasheet's references (sources.inc's kn_refs: 
 
 ### modulator.sp
 
-kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 0: reset for 8 cycles, then convert. 32 + 256 cycles (design review, finding 9): the post script (benches/modulator_post.py) takes dout once a cycle, drops the first 32 cycles, recovers the tone from the next 256 by quadrature demodulation and prints stf_err_db against the ideal signal transfer |STF| = 1, and v1_max and v2_max, the largest differential states at the ends of the integrating phases. power_mw is the transient average over the 256 cycles of the supply's power, the 20 uA bench current included (it is drawn from the same supply). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC). The post script also prints cm1_dev_mv and cm2_dev_mv, the largest excursion of A1's and A2's output common mode from 0.9 V at the ends of p1 and p2 (22 and 47 ns into each cycle) from the first cycle out of reset to the end, and cm1_dev_peak_mv, cm2_dev_peak_mv, its largest instantaneous value over the same span; printed only, no row.
+kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 0: reset for 8 cycles, then convert. 16 + 256 cycles (design review, findings 9 and 40): the post script (benches/modulator_post.py) takes dout once a cycle, drops the first 16 cycles (8 of reset, 8 of conversion), recovers the tone from the next 256 by quadrature demodulation and prints stf_err_db against the ideal signal transfer |STF| = 1, and v1_max and v2_max, the largest differential states at the ends of the integrating phases. The lead-in was 32 cycles: in a 288-cycle run at tt the states stay within their rows from the first cycle out of reset (|v1| <= 0.19 V, |v2| <= 0.35 V in cycles 16 to 23 against 0.31 and 0.36 V over the whole run) and the tone's error against |STF| = 1 reads -0.0399 dB from cycle 16 against -0.0468 dB from cycle 32 (signoff sim of the modulator bench, 2026-12-22 16:00 to 16:11 UTC, with the records recut); the outputs' common mode is still settling then (0.921 to 0.927 V in cycles 16 to 23, 0.909 V from cycle 64). power_mw is the transient average over the 256 cycles of the supply's power, the 20 uA bench current included (it is drawn from the same supply). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC). The post script also prints cm1_dev_mv and cm2_dev_mv, the largest excursion of A1's and A2's output common mode from 0.9 V at the ends of p1 and p2 (22 and 47 ns into each cycle) from the first cycle out of reset to the end, and cm1_dev_peak_mv, cm2_dev_peak_mv, its largest instantaneous value over the same span; printed only, no row.
 
 ### ota.sp
 
@@ -45,7 +45,7 @@ kn_core, both kn_ota and kn_bias, phases held static (design review, finding 5):
 
 ### ringdown.sp
 
-kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 1: reset for 8 cycles, then loop_en = 0 and one kick 8 cycles after reset is released. 80 cycles in all (design review, finding 9). The post script (benches/ringdown_post.py) samples v2 = out2p - out2n once a cycle at the end of p1, fits from the kick + 4 cycles on (finding 6), and prints notch_err_pct and pole_radius, and the kick's charge against Cb0 x (vrefp - vrefn) as kick_ratio (finding 4). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC).
+kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 1: reset for 8 cycles, then loop_en = 0 and one kick 8 cycles after reset is released. 68 cycles in all (design review, findings 9 and 40): the kick comes in cycle 16 and the fit runs from cycle 20 to 67. The 80 cycles run before were cut to 68 once the 80-cycle records of every corner and of the 10 samples at tt, refitted on their first 68 cycles, gave the notch within 0.0030 % of fs/4 of the 80-cycle figure (tt; 0.0016 % or less elsewhere), the radius within 0.00008 and the samples' mean -+ 3 sigma within 0.0035 % (signoff sim of the ringdown bench, 2026-12-22 16:02 to 16:17 UTC). The 56 cycles the design review plans moved the notch by 0.0076 % at tt: after reset the summing nodes' common mode settles over about 60 cycles at tt and the ring's notch drifts with it (signoff/pending: ringdown_length). The post script (benches/ringdown_post.py) samples v2 = out2p - out2n once a cycle at the end of p1, fits from the kick + 4 cycles on (finding 6), and prints notch_err_pct and pole_radius, and the kick's charge against Cb0 x (vrefp - vrefn) as kick_ratio (finding 4). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC).
 
 ### settle.sp
 
