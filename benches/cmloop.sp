@@ -21,8 +21,6 @@ Bp2d p2d 0 v = v(vdd)*(1-v(sel))
 Bp2db p2db 0 v = v(vdd)*v(sel)
 Vrst rst 0 0
 Vrstb rstb 0 {vdd}
-* the reset latch holds while p2 is low: start it at reset off
-.nodeset v(xcore.lm)=0
 Xbias ibias vbp vbpc vbnc vbn vbcm vdd 0 kn_bias
 Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 kn_core
@@ -107,6 +105,7 @@ foreach sv 1 0
       meas ac pa find p at=fc
 * 100 kHz: above the 1 GOhm paths' corners, below the OTA's common-mode pole
       meas ac lc find m at=1e5
+      meas ac lp find p at=1e5
       let pm = 180 + pa
       let fu = fc/1e6
       let ld = m[0]
@@ -117,6 +116,12 @@ foreach sv 1 0
       echo "cm_loop_db = $&lc"
       echo "cm_loop_db_a{$k}{$case} = $&lc"
       echo "cm_dc_loop_db_a{$k}{$case} = $&ld"
+* the loop's sign: T's phase near 0 deg below its poles for negative feedback
+      let lpd = lp
+      echo "cm_lf_phase_deg = $&lpd"
+      echo "cm_lf_phase_deg_a{$k}{$case} = $&lpd"
+      let p0 = p[0]
+      echo "note: phase at 1 Hz $&p0 deg"
     end
   end
 end

@@ -66,11 +66,11 @@ while k < 9
   if e > errmax
     let errmax = e
   end
-  * first time each plate is within 0.1 % of the step after p1d opens
+  * last time each plate leaves 0.1 % of the step before p1 ends, from p1d's rise
   let ep = abs(v(dacp) - lvp)
   let en = abs(v(dacn) - lvn)
-  meas tran tsp when ep=$&band fall=1 td=$&tr1
-  meas tran tsn when en=$&band fall=1 td=$&tr1
+  meas tran tsp when ep=$&band cross=last from=$&tr1 to=$&tread
+  meas tran tsn when en=$&band cross=last from=$&tr1 to=$&tread
   let s = tsp - tr1
   if tsn - tr1 > s
     let s = tsn - tr1

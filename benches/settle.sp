@@ -2,7 +2,7 @@ kilonotch settle: A2 settling in its integrating phase, the loop's largest step 
 .include ../circuit/kn_core.spice
 .include ../circuit/kn_rstlatch.spice
 .include sources.inc
-.param T=50n ibias=20u
+.param T=50n ibias=20u vstep=0.8
 Vdd vdd 0 {vdd}
 Iib vdd ibias {ibias}
 * references through their buffers, decoupled at the pins
@@ -27,11 +27,11 @@ XB2p clk ck1 vb vb sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 p
 Cw clk 0 100f
 * reset released in p2 of cycle 4
 Vrst rst_int 0 PWL(0 {vdd} {4.6*T} {vdd} {4.6*T+0.2n} 0)
-* A1 held (its outputs through about 1/(beta gm) of a closed loop): v1 = -0.2 V while
-* Cx samples in cycle 5, so v2 = +0.4 V after cycle 6's p1; v1 = 0 while Cx and Cd sample
-* in cycle 6, so cycle 7's p1 steps v2 by -2 v2 = -0.8 V
-Va1p a1p 0 PWL(0 0.9 {5*T+5n} 0.9 {5*T+6n} 0.8 {6*T+5n} 0.8 {6*T+6n} 0.9)
-Va1n a1n 0 PWL(0 0.9 {5*T+5n} 0.9 {5*T+6n} 1.0 {6*T+5n} 1.0 {6*T+6n} 0.9)
+* A1 held (its outputs through about 1/(beta gm) of a closed loop): v1 = -vstep/4 while
+* Cx samples in cycle 5, so v2 = +vstep/2 after cycle 6's p1; v1 = 0 while Cx and Cd sample
+* in cycle 6, so cycle 7's p1 steps v2 by -2 v2 = -vstep (0.8 V: the loop's largest)
+Va1p a1p 0 PWL(0 0.9 {5*T+5n} 0.9 {5*T+6n} {0.9-vstep/8} {6*T+5n} {0.9-vstep/8} {6*T+6n} 0.9)
+Va1n a1n 0 PWL(0 0.9 {5*T+5n} 0.9 {5*T+6n} {0.9+vstep/8} {6*T+5n} {0.9+vstep/8} {6*T+6n} 0.9)
 Ra1p a1p out1p 1k
 Ra1n a1n out1n 1k
 * A1's summing nodes held near vcmi
@@ -54,6 +54,9 @@ Rcm2 cmc2 vbcm 1e9
 set num_threads=1
 save v(p1) v(p2) v(out1p) v(out1n) v(out2p) v(out2n) v(vdd) v(xa2.fp) v(xa2.fn) v(xa2.tail)
 + @m.xa2.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xa2.xmcn.msky130_fd_pr__nfet_01v8[id]
++ @m.xa2.xmip.msky130_fd_pr__pfet_01v8_lvt[id] @m.xa2.xmin.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xa2.xmip.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xa2.xmin.msky130_fd_pr__pfet_01v8_lvt[gm]
++ v(sum2p) v(sum2n)
 tran 20p 480n 0 0.1n
 let vh = v(vdd)[0]/2
 let v1 = v(out1p) - v(out1n)
@@ -90,7 +93,33 @@ let resid_p1_pct = 100*(v2norm - v2fin)/band
 let dv2 = abs(deriv(v2))
 meas tran slew max dv2 from=$&tr to=$&tnorm
 let slew_v_per_ns = slew*1e-9
-let slew_onset_v = slew_v_per_ns*tau_ns
+* the pair: tail and gm at balance (held); steered current = change of (idp - idn)/2
+let idp = 1e6*@m.xa2.xmip.msky130_fd_pr__pfet_01v8_lvt[id]
+let idn = 1e6*@m.xa2.xmin.msky130_fd_pr__pfet_01v8_lvt[id]
+let idd = (idp - idn)/2
+meas tran idp0 find idp at=$&thold
+meas tran idn0 find idn at=$&thold
+meas tran idd0 find idd at=$&thold
+let pair_tail_ua = abs(idp0 + idn0)
+let isteer = abs(idd - idd0)
+meas tran steermax max isteer from=$&tr to=$&tnorm
+let pair_steer_ua = steermax
+let pair_steer_frac = pair_steer_ua/(pair_tail_ua/2)
+* the pair's input (inp - inn) and its largest change from balance
+let vid = v(sum2n) - v(sum2p)
+meas tran vid0 find vid at=$&thold
+let dvid = abs(vid - vid0)
+meas tran dvidmax max dvid from=$&tr to=$&tnorm
+meas tran gmp0 find @m.xa2.xmip.msky130_fd_pr__pfet_01v8_lvt[gm] at=$&thold
+meas tran gmn0 find @m.xa2.xmin.msky130_fd_pr__pfet_01v8_lvt[gm] at=$&thold
+let pair_vid_mv = 1e3*dvidmax
+let pair_gm_us = 1e6*(gmp0 + gmn0)/2
+* the same step's steered current on the pair's small-signal gm
+let pair_steer_lin_ua = 1e-3*pair_gm_us*pair_vid_mv/2
+* onset: the step that steers the pair fully, linear in the step
+let slew_onset_v = band*(pair_tail_ua/2)/pair_steer_lin_ua
+* the same from the large-signal current (the pair compresses it)
+let slew_onset_steer_v = band/pair_steer_frac
 * no cascode cut off: A2's output branches and folding nodes through the step
 let ibp = 1e6*@m.xa2.xmcp.msky130_fd_pr__nfet_01v8[id]
 let ibn = 1e6*@m.xa2.xmcn.msky130_fd_pr__nfet_01v8[id]
@@ -139,6 +168,13 @@ echo "resid_p1_pct = $&resid_p1_pct"
 echo "slew_v_per_ns = $&slew_v_per_ns"
 echo "tau_ns = $&tau_ns"
 echo "slew_onset_v = $&slew_onset_v"
+echo "slew_onset_steer_v = $&slew_onset_steer_v"
+echo "pair_tail_ua = $&pair_tail_ua"
+echo "pair_steer_ua = $&pair_steer_ua"
+echo "pair_steer_frac = $&pair_steer_frac"
+echo "pair_vid_mv = $&pair_vid_mv"
+echo "pair_gm_us = $&pair_gm_us"
+echo "pair_steer_lin_ua = $&pair_steer_lin_ua"
 echo "branch_min_ua = $&branch_min_ua"
 echo "fold_vds_min_v = $&fold_vds_min_v"
 echo "fold_max_v = $&fold_max_v"
@@ -147,6 +183,6 @@ echo "pair_vsd_min_v = $&pair_vsd_min_v"
 echo "out_cm = $&out_cm"
 echo "note: held v1 $&v1beg V, v2 $&v2beg V; settled $&v2fin V, infinite gain $&v2ideal V"
 set wr_singlescale
-wrdata settle.txt v(p1) v1 v2 v(xa2.fp) v(xa2.fn) ibp ibn v(out2p) v(out2n)
+wrdata settle.txt v(p1) v1 v2 v(xa2.fp) v(xa2.fn) ibp ibn v(out2p) v(out2n) idp idn
 .endc
 .end

@@ -30,7 +30,7 @@ SKIP = 64               # cycles left to the loop after reset before a record
 PARAMS = dict(ca1=0.25, cb1=0.25, cr1=1.0, cx2=2.0, cd2=2.0, cp1=0.0, cp2=0.0,
               gsw0=0.0, gsw1=0.2, gsw2=0.4, gsw3=0.6, gsw4=0.8,
               ga0=200.0, ga1=200.0, ga2=200.0, ga3=200.0, ga4=200.0,
-              es1=0.0, es2=0.0, vsl=1.0e3, vclip=1.0, vos=0.0, os1=0.0, os2=0.0,
+              es1=0.0, es2=0.0, vsl1=1.0e3, vsl2=1.0e3, vclip=1.0, vos=0.0, os1=0.0, os2=0.0,
               sn1=0.0, sn2=0.0, seed=1)
 
 # fixed stimuli of the figures

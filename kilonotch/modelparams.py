@@ -33,6 +33,35 @@ def settling_residual(tau_ns, p1_ns):
     return float(np.exp(-p1_ns / tau_ns))
 
 
+def slew_onset(step_v, tail_ua, steer_ua):
+    """Step (V diff) that steers the pair fully: step x (Itail/2) / steered current,
+    the steered current being the step's, linear in the step (design review, finding 34)."""
+    for name, value in (("step_v", step_v), ("tail_ua", tail_ua), ("steer_ua", steer_ua)):
+        if not np.isfinite(value) or value == 0.0:
+            raise ValueError(f"modelparams: {name} = {value} must be finite and not zero")
+    if tail_ua < 0.0 or steer_ua < 0.0:
+        raise ValueError(f"modelparams: tail {tail_ua} uA, steered {steer_ua} uA must be positive")
+    return abs(step_v) * (tail_ua / 2.0) / steer_ua
+
+
+def feedback_factors(p):
+    """Each integrator's feedback factor in p1, beta = 1/(1 + cp + sum ck), as kn_model's."""
+    b1 = 1.0 / (1.0 + p["cp1"] + p["ca1"] + p["cb1"] + p["cr1"])
+    b2 = 1.0 / (1.0 + p["cp2"] + p["cx2"] + p["cd2"])
+    return b1, b2
+
+
+def slew_onsets(figures, p):
+    """(vsl1, vsl2): A2's onset from its pair's currents in the settle run; A1's the
+    same OTA at its own feedback factor, the pair's input being beta x the step."""
+    vsl2 = slew_onset(fig(figures, "settle.step_v"), fig(figures, "settle.pair_tail_ua"),
+                      fig(figures, "settle.pair_steer_lin_ua"))
+    b1, b2 = feedback_factors(p)
+    if not (0.0 < b1 <= 1.0 and 0.0 < b2 <= 1.0):
+        raise ValueError(f"modelparams: feedback factors {b1}, {b2} are not in (0, 1]")
+    return vsl2 * b2 / b1, vsl2
+
+
 def unit_farads(figures):
     cu = fig(figures, "core_ratio.unit_ff") * 1e-15
     if cu <= 0.0:
@@ -87,9 +116,7 @@ def params(figures, temp_c):
         p[f"ga{k}"] = min(fig(figures, f"ota_swing.ga1_{k}"), fig(figures, f"ota_swing.ga2_{k}"))
     es = settling_residual(fig(figures, "settle.tau_ns"), fig(figures, "settle.p1_ns"))
     p["es1"] = p["es2"] = es
-    p["vsl"] = fig(figures, "settle.slew_onset_v")
-    if p["vsl"] <= 0.0:
-        raise ValueError(f"modelparams: slewing onset {p['vsl']} V is not positive")
+    p["vsl1"], p["vsl2"] = slew_onsets(figures, p)
     p["vclip"] = fig(figures, "ota_swing.vclip")
     # offsets of one fixed-seed mismatch draw at the corner
     p["vos"] = -fig(figures, "comparator_mm.comp_offset_mv") * 1e-3

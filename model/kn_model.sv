@@ -22,8 +22,8 @@ module kn_model (
     // OTA gain table: swing (V diff), gain (dB)
     real gsw0 = 0.0, gsw1 = 0.2, gsw2 = 0.4, gsw3 = 0.6, gsw4 = 0.8;
     real ga0 = 200.0, ga1 = 200.0, ga2 = 200.0, ga3 = 200.0, ga4 = 200.0;
-    // settling loss (linear), slewing onset (V diff step), clip, comparator offset
-    real es1 = 0.0, es2 = 0.0, vsl = 1.0e3, vclip = 1.0, vos = 0.0;
+    // settling loss (linear), slewing onsets (V diff step), clip, comparator offset
+    real es1 = 0.0, es2 = 0.0, vsl1 = 1.0e3, vsl2 = 1.0e3, vclip = 1.0, vos = 0.0;
     // OTA input offsets: summing nodes' difference at balance (V)
     real os1 = 0.0, os2 = 0.0;
     real sn1 = 0.0, sn2 = 0.0, seed = 1.0;
@@ -55,7 +55,8 @@ module kn_model (
         void'($value$plusargs("ga4=%f", ga4));
         void'($value$plusargs("es1=%f", es1));
         void'($value$plusargs("es2=%f", es2));
-        void'($value$plusargs("vsl=%f", vsl));
+        void'($value$plusargs("vsl1=%f", vsl1));
+        void'($value$plusargs("vsl2=%f", vsl2));
         void'($value$plusargs("os1=%f", os1));
         void'($value$plusargs("os2=%f", os2));
         void'($value$plusargs("vclip=%f", vclip));
@@ -118,7 +119,7 @@ module kn_model (
 
     // residual of a step d: single pole below vsl; above it the OTA slews at
     // vsl / tau for (|d| - vsl) / (vsl / tau), leaving less time to settle
-    function automatic real residual(input real es, input real d);
+    function automatic real residual(input real es, input real vsl, input real d);
         real ad, r;
         ad = (d < 0.0) ? -d : d;
         if (ad <= vsl) return es;
@@ -170,8 +171,8 @@ module kn_model (
             g2 = 1.0 / (1.0 + 1.0 / (a2 * b2p1));
             p2 = (1.0 + 1.0 / (a2 * b2p2)) * g2;
             // settling loss, slewing included
-            g1 = g1 * (1.0 - residual(es1, q1));
-            g2 = g2 * (1.0 - residual(es2, q2));
+            g1 = g1 * (1.0 - residual(es1, vsl1, q1));
+            g2 = g2 * (1.0 - residual(es2, vsl2, q2));
             // Gaussian pair, Box-Muller
             s = xorshift64(rng);
             w1 = 1.0 - unit(s[63:12]);

@@ -92,13 +92,15 @@ def _kick_step(params, sim):
 
 
 def test_slewing_residual_of_the_kick(sim):
-    # the kick's step is -cb1 VREF = -0.125 V: under vsl = 1 V it settles with
-    # es alone; over vsl = 0.05 V the residual is es (vsl/|d|) exp(|d|/vsl - 1)
-    assert _kick_step({"es1": 0.01, "vsl": 1.0}, sim) == pytest.approx(-0.125 * 0.99, abs=1e-9)
+    # the kick's step is -cb1 VREF = -0.125 V on v1: under vsl1 = 1 V it settles with
+    # es alone; over vsl1 = 0.05 V the residual is es (vsl1/|d|) exp(|d|/vsl1 - 1)
+    assert _kick_step({"es1": 0.01, "vsl1": 1.0}, sim) == pytest.approx(-0.125 * 0.99, abs=1e-9)
     slewed = 0.01 * (0.05 / 0.125) * np.exp(0.125 / 0.05 - 1.0)
-    assert _kick_step({"es1": 0.01, "vsl": 0.05}, sim) == pytest.approx(-0.125 * (1 - slewed), abs=1e-9)
+    assert _kick_step({"es1": 0.01, "vsl1": 0.05}, sim) == pytest.approx(-0.125 * (1 - slewed), abs=1e-9)
+    # A2's onset does not act on A1's step
+    assert _kick_step({"es1": 0.01, "vsl1": 1.0, "vsl2": 0.05}, sim) == pytest.approx(-0.125 * 0.99, abs=1e-9)
     # a residual above 1 is held at 1: nothing is transferred
-    assert _kick_step({"es1": 0.5, "vsl": 0.01}, sim) == 0.0
+    assert _kick_step({"es1": 0.5, "vsl1": 0.01}, sim) == 0.0
 
 
 def test_ota_offsets_charge_every_top_plate(sim):

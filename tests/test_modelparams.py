@@ -26,7 +26,10 @@ def test_ratios_gains_settling_offsets(figures):
     assert [p[f"gsw{k}"] for k in range(5)] == [0.0, 0.2, 0.4, 0.6, 0.8]
     # tau 2.5 ns over a 20 ns p1: exp(-8)
     assert p["es1"] == p["es2"] == pytest.approx(3.3546e-4, rel=1e-4)
-    assert p["vsl"] == 0.3
+    # A2: 0.8 V x 230 uA / 200 uA; A1 at its beta, 1/(1 + 1.4 + 2 x 0.249 + 0.996),
+    # against A2's 1/(1 + 1.3 + 2.002 + 1.998)
+    assert p["vsl2"] == pytest.approx(0.92)
+    assert p["vsl1"] == pytest.approx(0.92 * 3.894 / 6.3)
     # trips at v2 = +2 mV: comp = (v2 - 0.002 > 0)
     assert p["vos"] == pytest.approx(-0.002)
     # OTA offsets in volts, each its own sign
@@ -50,7 +53,19 @@ def test_noise_by_hand(figures):
     assert n["noise_dbfs"] == pytest.approx(10 * math.log10(total))
 
 
-@pytest.mark.parametrize("key, value", [("settle.tau_ns", 0.0), ("settle.slew_onset_v", -0.1)])
+def test_slew_onset_by_hand():
+    # half the tail steered by a 0.4 V step: the pair is fully steered at 0.8 V
+    assert modelparams.slew_onset(-0.4, 460.0, 115.0) == pytest.approx(0.8)
+    # the same pair at half the step steers half the current: the onset stays
+    assert modelparams.slew_onset(0.2, 460.0, 57.5) == pytest.approx(0.8)
+    for bad in ((0.4, 460.0, 0.0), (0.4, float("nan"), 115.0), (0.4, -460.0, 115.0),
+                (0.0, 460.0, 115.0), (0.4, 460.0, -115.0)):
+        with pytest.raises(ValueError):
+            modelparams.slew_onset(*bad)
+
+
+@pytest.mark.parametrize("key, value", [("settle.tau_ns", 0.0), ("settle.pair_steer_lin_ua", 0.0),
+                                        ("settle.pair_tail_ua", -460.0), ("settle.step_v", "nan")])
 def test_settling_figures_must_be_positive(figures, key, value):
     figures[key] = value
     with pytest.raises(ValueError):
