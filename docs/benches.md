@@ -13,7 +13,7 @@ kn_ota + kn_cmfb (switched, as transistors), kn_bias, kn_clkgen from a 20 MHz cl
 
 ### cmloop.sp
 
-kn_core, both kn_ota, both kn_cmfb and kn_bias, phases held static as in ota.sp (p1: the sense capacitors alone on cmc, the refresh capacitors switched to vcm and vbcm; p2: the refresh capacitors across the sense capacitors through kn_cmfb's own switches). The differential loops stay closed: each OTA's inputs sit on the core's summing nodes, whose 1 GOhm DC paths are ota.sp's, and vsw sets both outputs' differential level (0, +0.5 and -0.5 V). Each OTA's common-mode loop is broken at cmc, between kn_cmfb's cmc node and the OTA's top-source gates, by a single-ended Tian probe: a 0 V source in series (+ at the gates) and a current injected into kn_cmfb's node, one OTA at a time; T = (Tv Ti - 1)/(Tv + Ti + 2), pm = 180 + phase of T where |T| falls through 1. The method was checked on a loop of ideal elements with a known answer (a transconductor into R and C, a second pole, feedback through a capacitive divider onto a capacitive input, a 1 GOhm DC path): phase margin, crossover and gain within 1e-8 of the hand formula. kn_cmfb's cmc node touches only capacitors, gates and off switches: 1 GOhm to kn_cmfb's continuous equivalent, vbcm + out_cm - vcm, sets its DC level and is open above a few kHz. cm_loop_db is |T| at 100 kHz, where kn_cmfb's capacitors alone close the loop (above the 1 GOhm paths' corners, below the OTA's common-mode pole); cm_dc_loop_db_* is |T| at 1 Hz, through the continuous equivalent. Per-case names: _a1p1 .. _a2p2, with _plus and _minus for vsw = +-0.5 V. Loop curves in cmloop_a<k><case>.txt.
+kn_core, both kn_ota, both kn_cmfb and kn_bias, phases held static as in ota.sp (p1: the sense capacitors alone on cmc, the refresh capacitors switched to vcm and vbcm; p2: the refresh capacitors across the sense capacitors through kn_cmfb's own switches). The differential loops stay closed: each OTA's inputs sit on the core's summing nodes, whose 1 GOhm DC paths are ota.sp's, and vsw sets both outputs' differential level (0, +0.5 and -0.5 V). Each OTA's common-mode loop is broken at cmc, between kn_cmfb's cmc node and the OTA's top-source gates, by a single-ended Tian probe: a 0 V source in series (+ at the gates) and a current injected into kn_cmfb's node, one OTA at a time; T = (Tv Ti - 1)/(Tv + Ti + 2), pm = 180 + phase of T where |T| falls through 1. The method was checked on a loop of ideal elements with a known answer (a transconductor into R and C, a second pole, feedback through a capacitive divider onto a capacitive input, a 1 GOhm DC path): phase margin, crossover and gain within 1e-8 of the hand formula. kn_cmfb's cmc node touches only capacitors, gates and off switches: 1 GOhm to kn_cmfb's continuous equivalent, vbcm + out_cm - vcm, sets its DC level and is open above a few kHz. cm_loop_db is |T| at 100 kHz, where kn_cmfb's capacitors alone close the loop (above the 1 GOhm paths' corners, below the OTA's common-mode pole); cm_dc_loop_db_* is |T| at 1 Hz, through the continuous equivalent. cm_lf_phase_deg is T's phase at 100 kHz: in this convention (pm = 180 + phase) a negative-feedback loop reads near 0 deg below its poles and an inverted one near 180 deg, which the margin alone would not tell apart (180 + phase at crossover can pass for either); the row cm_loop_sign holds it within 90 deg of 0 in every case (design review, minor points of the review's repairs). It reads -4.3 to -11.6 deg over the four corners, and the phase at 1 Hz, printed as a note, -0.17 to +0.67 deg (signoff sim of cmloop at tt, ss_hot, ss_cold and ff_hot, 2026-12-22 16:17 to 16:19 UTC). The deck no longer sets a nodeset on xcore.lm, a node kn_core does not have (the reset latch is kn_rstlatch's, and this deck drives rst from a source). Per-case names: _a1p1 .. _a2p2, with _plus and _minus for vsw = +-0.5 V. Loop curves in cmloop_a<k><case>.txt.
 
 ### comparator.sp
 
@@ -33,7 +33,7 @@ kn_dac driven by kn_clkgen (its phases carry their switch loads, as in the clkge
 
 ### dac_refs.sp
 
-kn_dac as in dac.sp, through the datasheet's references (sources.inc's kn_refs: 100 Ohm and 10 pF at each pin) into Cb0 as drawn: two 72 fF MIM units a side (cap_mim_m3_1 5.85 x 5.85), top plates on an ideal virtual ground at vcmi = 0.6 V, and 30 fF of plate wiring (estimate). Convert mode from cycle 1 (loop_en = 1), q = 1 0 1 1 0 0 1 0 in cycles 1 to 8, changing 0.3 ns after clk falls; every p1d takes a plate from vcm to each reference. Cycles 2 to 8 are read (460 ns). dac_ref_err_pct: the worse plate's distance from its ideal level (1.15 or 0.65 V) as p1 falls, when the top plate's switch opens, as a share of vrefp - vrefn = 0.5 V (design review, finding 29); p1d's own fall reaches the plates from about 0.15 ns before its mid-rail crossing, so the read is not taken against p1d. dac_ref_settle_ns (printed only): the longest time from p1d's rise until a plate first comes within 0.1 % of its level. vrefp_dip_mv: vrefp's largest dip within p1d.
+kn_dac as in dac.sp, through the datasheet's references (sources.inc's kn_refs: 100 Ohm and 10 pF at each pin) into Cb0 as drawn: two 72 fF MIM units a side (cap_mim_m3_1 5.85 x 5.85), top plates on an ideal virtual ground at vcmi = 0.6 V, and 30 fF of plate wiring (estimate). Convert mode from cycle 1 (loop_en = 1), q = 1 0 1 1 0 0 1 0 in cycles 1 to 8, changing 0.3 ns after clk falls; every p1d takes a plate from vcm to each reference. Cycles 2 to 8 are read (460 ns). dac_ref_err_pct: the worse plate's distance from its ideal level (1.15 or 0.65 V) as p1 falls, when the top plate's switch opens, as a share of vrefp - vrefn = 0.5 V (design review, finding 29); p1d's own fall reaches the plates from about 0.15 ns before its mid-rail crossing, so the read is not taken against p1d. dac_ref_settle_ns: the longest time from p1d's rise to the last time a plate leaves 0.1 % of the step about its level before p1 falls (the last crossing, as settle.sp's; the first entry read the same, 2.9806 ns at tt). Row dac_ref_settling, at most 5 ns: p1 lasts 25 ns less the non-overlap, at least 23 ns by nonoverlap_max; A1 takes the plate's charge after the plate stops moving and settles it on about 0.6 of A2's time constant (feedback factor about 1.6 times A2's, docs/model.md, section Slewing onset), about 12 ns of A2's 20 ns settling row; a plate settled by 5 ns leaves A1 18 ns, 6 ns of margin. It reads 2.98 ns at tt, 3.21 at ss_hot, 3.09 at ss_cold and 2.86 at ff_hot (signoff sim of dac_refs at each corner, 2026-12-22 16:17 to 16:20 UTC). vrefp_dip_mv: vrefp's largest dip within p1d.
 
 ### modulator.sp
 
@@ -49,7 +49,7 @@ kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (I
 
 ### settle.sp
 
-A2 through the loop's largest step: kn_core, kn_ota + kn_cmfb (switched, as transistors) as A2, kn_comparator on out2, kn_bias, kn_clkgen and kn_rstlatch, with the references from kn_refs (100 Ohm, 10 pF at each pin), the inputs from kn_indrv at rest and the clock through kn_clkdrv's buffer (benches/sources.inc); ibias is the parameter ibias (default 20 uA, `--at ibias=18u`). A1 is held: out1 from a source through 1 kOhm a side (about 1/(beta gm) of A1's closed loop), sum1 through 1 kOhm to vcmi, with a kn_cmfb on out1 for the phases' load. Reset until p2 of cycle 4. Cx samples v1 = -0.2 V in cycle 5, so cycle 6's p1 takes v2 = out2p - out2n to +0.4 V; Cx and Cd then sample v1 = 0 and v2 = +0.4 V, and cycle 7's p1 moves both plates at once: the ideal next v2 = v2 - 2 v1 - 2 v2 = -0.4 V, a -0.8 V step (design review, finding 26). Cycle 7's p1 lasts 4 T/2 (the clock source's high phase is stretched), so the value A2 settles to is read 0.2 ns before that p1 falls, 98 ns after it rose. Figures: settle_ns from p1's rise (50 %) to the last time v2 is more than 0.1 % of the step from the settled value; p1_ns, the normal p1 of cycle 6; step_v, settled less held (v2 0.1 ns before p2 falls, before the switching glitch at p1's rise); static_err_pct, settled against the infinite-gain value from the held v1 and v2 (Cx/Ci2 = Cd/Ci2 = 2), % of the step; resid_p1_pct, v2 at p1's rise + p1_ns against settled; slew_v_per_ns, the largest |dv2/dt| in that normal-width window; tau_ns = (t(0.1 %) - t(1 %))/ln 10 from the last crossings; slew_onset_v = slew_v_per_ns x tau_ns; branch_min_ua, the smaller of A2's two nmos cascode currents in the window (finding 25: no cascode cuts off); fold_vds_min_v and fold_max_v, the folding nodes' lowest (the sinks' V_DS) and highest levels; cascode_vds_min_v and pair_vsd_min_v; out_cm at the end. It writes settle.txt (p1, v1, v2, the folding nodes, the branch currents, the outputs) for reading the waveforms. 20 ps steps, 480 ns (9.6 cycles); about 1 CPU-minute a run. DC paths for cmc1 and cmc2 at t = 0 only (1 GOhm, open over the run); A2's outputs start at vcm. Step ceiling 0.1 ns: at tt, settle_ns read 12.630 ns against 12.638 ns with a 20 ps ceiling, tau_ns 1.620 against 1.624 and slew_onset_v 0.825 against 0.823 V, for 19 against 56 CPU-s a run (signoff sim of the settle bench at tt, 2026-12-22 07:50 UTC and the model bench's settle deck at 07:20 UTC).
+A2 through the loop's largest step: kn_core, kn_ota + kn_cmfb (switched, as transistors) as A2, kn_comparator on out2, kn_bias, kn_clkgen and kn_rstlatch, with the references from kn_refs (100 Ohm, 10 pF at each pin), the inputs from kn_indrv at rest and the clock through kn_clkdrv's buffer (benches/sources.inc); ibias is the parameter ibias (default 20 uA, `--at ibias=18u`). A1 is held: out1 from a source through 1 kOhm a side (about 1/(beta gm) of A1's closed loop), sum1 through 1 kOhm to vcmi, with a kn_cmfb on out1 for the phases' load. Reset until p2 of cycle 4. Cx samples v1 = -0.2 V in cycle 5, so cycle 6's p1 takes v2 = out2p - out2n to +0.4 V; Cx and Cd then sample v1 = 0 and v2 = +0.4 V, and cycle 7's p1 moves both plates at once: the ideal next v2 = v2 - 2 v1 - 2 v2 = -0.4 V, a -0.8 V step (design review, finding 26). Cycle 7's p1 lasts 4 T/2 (the clock source's high phase is stretched), so the value A2 settles to is read 0.2 ns before that p1 falls, 98 ns after it rose. Figures: settle_ns from p1's rise (50 %) to the last time v2 is more than 0.1 % of the step from the settled value; p1_ns, the normal p1 of cycle 6; step_v, settled less held (v2 0.1 ns before p2 falls, before the switching glitch at p1's rise); static_err_pct, settled against the infinite-gain value from the held v1 and v2 (Cx/Ci2 = Cd/Ci2 = 2), % of the step; resid_p1_pct, v2 at p1's rise + p1_ns against settled; slew_v_per_ns, the largest |dv2/dt| in that normal-width window; tau_ns = (t(0.1 %) - t(1 %))/ln 10 from the last crossings; pair figures (design review, finding 34; docs/model.md, section Slewing onset): pair_tail_ua, A2's tail at balance (the two pair devices' currents as p2 holds v2, 0.1 ns before p2 falls); pair_steer_ua, the largest change of (id_p - id_n)/2 from balance in the normal-width window, and pair_steer_frac, that over Itail/2; pair_vid_mv, the pair's largest input change (sum2n - sum2p) from balance in the window; pair_gm_us, the pair devices' mean gm at balance; pair_steer_lin_ua = pair_gm_us x pair_vid_mv / 2, the same step's steered current on the pair's small-signal gm; slew_onset_v = |step_v| x (pair_tail_ua / 2) / pair_steer_lin_ua, the step that steers the pair fully, linear in the step (the model's vsl2); slew_onset_steer_v, the same from the large-signal pair_steer_ua, printed beside it (the pair's own curve compresses that current: it moves 6 to 10 % when the step is halved, the linear form 0.5 to 4.7 %). The step is the parameter vstep (default 0.8 V, `--at vstep=0.4`): A1's held v1 is -vstep/4 in cycle 5, so cycle 7's step is -vstep; branch_min_ua, the smaller of A2's two nmos cascode currents in the window (finding 25: no cascode cuts off); fold_vds_min_v and fold_max_v, the folding nodes' lowest (the sinks' V_DS) and highest levels; cascode_vds_min_v and pair_vsd_min_v; out_cm at the end. It writes settle.txt (p1, v1, v2, the folding nodes, the branch currents, the outputs) for reading the waveforms. 20 ps steps, 480 ns (9.6 cycles); about 1 CPU-minute a run. DC paths for cmc1 and cmc2 at t = 0 only (1 GOhm, open over the run); A2's outputs start at vcm. Step ceiling 0.1 ns: at tt, settle_ns read 12.630 ns against 12.638 ns with a 20 ps ceiling, tau_ns 1.620 against 1.624 and slew_onset_v (then slew x tau) 0.825 against 0.823 V, for 19 against 56 CPU-s a run (signoff sim of the settle bench at tt, 2026-12-22 07:50 UTC and the model bench's settle deck at 07:20 UTC).
 
 ### switches.sp
 

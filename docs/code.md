@@ -277,8 +277,9 @@ figures: {"bench.name": value} as the decks print them at one corner:
   ota_swing   ga1_k, ga2_k (DC gain, dB, k = 0..4 at 0 .. 0.8 V diff), vclip, cp1, cp2
   ota_noise   sn_<dv1|dv2>_<p1|p2>_<a1|a2>_uv (OTA noise frozen on v1, v2 at the end of p1
               and p2, as the rms of white samples with the same in-band power; ESTIMATE)
-  settle      p1_ns, tau_ns (A2's linear settling), slew_onset_v (slew rate x tau), from
-              the loop's largest step
+  settle      p1_ns, tau_ns (A2's linear settling), step_v, pair_tail_ua and
+              pair_steer_lin_ua (A2's pair: tail at balance, the step's steered current
+              on its small-signal gm), from the loop's largest step
   comparator  comp_offset_mv (the trip point's differential input), nominal
   comparator_mm  the same deck under the kit's mismatch models, seed 1
   offsets     os1_mv, os2_mv (model/ota_offset.sp, mismatch models, seed 1): each OTA's
@@ -292,9 +293,13 @@ Choices (each an approximation, said so where it is used):
              branches, reads 0.15 to 0.2 more (top-plate wiring and switches: cp*_p1); one
              cp cannot hold both, and the p2 value is the closer for the notch
   ga_k       the worse of A1 and A2 at each level (the interface has one table)
-  es1, es2   a small step's residual at the end of p1, exp(-p1_ns / tau_ns); vsl the
-             step above which the OTA slews (slew_onset_v). The settle bench measures
-             A2; A1 (higher feedback factor, lighter load) takes the same as a bound
+  es1, es2   a small step's residual at the end of p1, exp(-p1_ns / tau_ns). The settle
+             bench measures A2; A1 (higher feedback factor, lighter load) takes the same
+             as a bound
+  vsl1, vsl2 the step that steers each OTA's pair fully (slew_onset): A2's |step_v| x
+             (pair_tail_ua / 2) / pair_steer_lin_ua; A1's that times beta2 / beta1, the
+             model's p1 feedback factors 1/(1 + cp + sum ck) (feedback_factors), as the
+             pair's input at a step is beta x the step (docs/model.md, Slewing onset)
   vos        -comp_offset_mv of the mismatch draw: the comparator trips at
              v2 = comp_offset_mv, the model decides v2 + vos > 0
   os1, os2   os1_mv, os2_mv in volts

@@ -38,12 +38,13 @@ for integrator 1 and cx2 + cd2 for integrator 2.
   in dB between points, held beyond the ends, read at the output the ideal step
   lands on (v + charge), where the OTA sits as the transfer ends.
 - Settling loss: the transferred charge is short by the residual r, g -> g (1 - r). A
-  step d = the update's charge (q1 or q2, in volts on v) settles on one pole below the
-  slewing onset vsl, leaving r = es. Above it the OTA first slews at vsl/tau, which
-  takes (|d| - vsl) tau / vsl of the phase, and settles from vsl on for the rest:
-  r = es (vsl/|d|) exp(|d|/vsl - 1), held at 1. es = exp(-p1/tau) and vsl = SR tau come
-  from the settle bench's large-step run at the corner (tau_ns, slew_onset_v); both
-  integrators take A2's figures (A1 has the larger feedback factor and the lighter load).
+  step d = the update's charge (q1 or q2, in volts on v) settles on one pole below its
+  OTA's slewing onset (vsl1 for A1, vsl2 for A2), leaving r = es. Above it the OTA first
+  slews at vsl/tau, which takes (|d| - vsl) tau / vsl of the phase, and settles from vsl
+  on for the rest: r = es (vsl/|d|) exp(|d|/vsl - 1), held at 1. es = exp(-p1/tau) comes
+  from the settle bench's large-step run at the corner (tau_ns), and both integrators take
+  A2's (A1 has the larger feedback factor and the lighter load). Each onset is the step
+  that steers its OTA's input pair fully (section Slewing onset).
 - OTA offsets: os1, os2 are each OTA's summing nodes' difference at balance. Every
   branch's top plate moves from vcmi to the summing node in p1, so each update gains
   (ca1 + cb1 + cr1) os1 on v1 and (cx2 + cd2) os2 on v2; Ci's own plate stays on the
@@ -67,6 +68,68 @@ The opened resonator (y = 0, u = 0) has its poles at the roots of
 (kilonotch/model.py, model_poles). The model's ring-down reads these poles to
 1e-6 % at 60 dB, at 60 dB with cp2 = 0.3 and es2 = 1 %, and with Cd one unit
 high (tests/test_model.py).
+
+## Slewing onset
+
+The design review (finding 34) found the onset taken as the settle bench's steepest slope
+times tau: for one-pole settling the steepest slope is d/tau, so the product returned the
+step itself (0.74 V at ss_hot and ss_cold for the 0.8 V step) and said nothing of the OTA;
+A1 took A2's figure. The onset is now the step at which the OTA's input pair is fully
+steered, from the pair's own currents in the settle run (docs/benches.md, settle.sp):
+
+    vsl2 = |step| x (Itail/2) / I_s,     I_s = gm x dVid / 2
+    vsl1 = vsl2 x beta2 / beta1,         beta_k = 1/(1 + cp_k + sum ck)
+
+Itail is A2's tail at balance (the pair's two currents as p2 holds v2, before the step),
+dVid the pair's largest input change from balance in p1, gm a pair device's gm at balance:
+I_s is the current each device would move from balance on its small-signal gm, and the
+pair is fully steered when that reaches Itail/2. In the one-pole picture this is where the
+step's first current demand reaches the tail, so that above it the OTA slews at vsl/tau.
+The pair's measured current change (pair_steer_ua) is not used: the pair's own curve
+compresses it (78 % of Itail/2 at tt for the 0.8 V step, where I_s reads 90 %), so
+|step| x (Itail/2) / pair_steer_ua moves by 6 to 10 % when the step is halved; I_s follows
+the step to 0.5 to 4.7 % (table). A1: the summing node jumps by about beta x the step
+before the OTA answers (the branches' charge through the node's capacitive divider), so
+the same OTA at A1's larger beta is fully steered at a step smaller by beta2/beta1.
+kilonotch/modelparams.py (slew_onset, feedback_factors, slew_onsets) takes the betas the
+model itself uses (the core's measured ratios, ota_swing's cp1, cp2); the top plates'
+wiring and switches (cp*_p1, 0.15 to 0.2 more on each) move the ratio by about 2 %. A1's
+lighter load (its output's share of the jump) is left out.
+
+At tt the model bench gives cp1 1.296, cp2 1.228, so beta1 = 1/3.795 = 0.264 and
+beta2 = 1/6.227 = 0.161: a ratio of 1.64, not twice (twice holds only without the summing
+nodes' parasitic: 1/2.5 against 1/5), and vsl1 = 0.537 V against vsl2 = 0.880 V (signoff
+sim of the model bench at tt, 2026-12-22 16:20 to 16:24 UTC).
+
+A2 at the loop's largest step (vstep 0.8 V) and at half of it (`--at vstep=0.4`), ibias
+20 uA; each run is one signoff sim of the settle bench at the corner (start times, 2026-12-22
+UTC):
+
+| corner | run (full, half) | Itail uA | dVid mV full / half | gm uS | I_s uA full | vsl2 full | vsl2 half | moved | from pair_steer_ua, full / half |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 16:07:12, 16:07:47 | 461 | 127.9 / 63.1 | 3256 | 208.2 | 0.880 V | 0.892 V | +1.4 % | 1.017 / 0.928 V (78 / 43 % steered) |
+| ss_hot | 16:08:26, 16:09:00 | 453 | 117.0 / 57.7 | 2921 | 170.9 | 1.053 V | 1.068 V | +1.4 % | 1.175 / 1.104 V (68 / 36 %) |
+| ss_cold | 16:09:38, 16:10:16 | 439 | 114.9 / 54.8 | 3698 | 212.5 | 0.822 V | 0.860 V | +4.7 % | 1.000 / 0.905 V (80 / 44 %) |
+| ff_hot | 16:10:59, 16:11:40 | 480 | 123.1 / 61.2 | 3024 | 186.1 | 1.024 V | 1.029 V | +0.5 % | 1.119 / 1.051 V (71 / 38 %) |
+
+At ibias 18 and 22 uA (the same runs) the full-step onset reads 0.79 to 1.10 V and moves
+by at most 4.8 % (ss_cold, 22 uA) at the half step. At ss_cold the full step's input peak
+is 4.8 % more than twice the half step's: the pair is 80 % steered and the output lags, the
+start of the slewing the onset stands for; the full step's onset is the lower, so the model
+takes the more slewing of the two. The settle bench's other figures are as before the
+change: settle_ns 12.63 ns at tt (12.630 in docs/benches.md), 17.98 at ss_hot and 15.45 at
+ss_cold (the figures of design review, finding 35).
+
+So A2's largest step (0.795 V) lies under its onset at every corner with 20 uA, closest at
+ss_cold (0.822 V), and at ss_cold with 18 uA the onset (0.792 V) sits 0.5 % under the step
+(0.796 V): A2 settles nearly as one pole, as the settle bench's waveforms show
+(docs/design.md's "the step is about at the slewing onset" came from the product that
+returned the step).
+A1's onset, at tt's beta ratio, is about 0.5 to 0.65 V, inside its largest updates (q1 =
+0.25 u - 0.125 y + v2 reaches about 0.6 V near full scale). With es at 4.5e-7 (tt) the
+slewing term hardly counts: the model bench's figures at tt (SNDR peak 52.67 dB, IM3 -69.62 dBFS, notch -0.141 %, -6 dBFS 45.05 dB) are
+the same to the third decimal with both onsets at the old form's 0.825 V or with slewing
+off (vsl 1000 V; python runs of kilonotch.model on that run's parameters, 16:26 UTC).
 
 ## Timing against kn_ctrl
 
@@ -170,7 +233,7 @@ docs/rows.md has the sweep). The cure is the fourth-order loop, not this one.
 
 ## Not modelled
 
-Bandwidth beyond one pole and one slew rate; A1's own settling (it takes A2's); charge
+Bandwidth beyond one pole and one slew rate an OTA; A1's own time constant (it takes A2's es); charge
 injection; the
 comparator's hysteresis and metastability; a second gain table for A2 (one
 table serves both OTAs); noise that depends on the phase or the swing.
