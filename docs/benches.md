@@ -13,7 +13,7 @@ kn_ota + kn_cmfb (switched, as transistors), kn_bias, kn_clkgen from a 20 MHz cl
 
 ### cmloop.sp
 
-kn_core, both kn_ota, both kn_cmfb and kn_bias, phases held static as in ota.sp (p1: the sense capacitors alone on cmc, the refresh capacitors switched to vcm and vbcm; p2: the refresh capacitors across the sense capacitors through kn_cmfb's own switches). The differential loops stay closed: each OTA's inputs sit on the core's summing nodes, whose 1 GOhm DC paths are ota.sp's, and vsw sets both outputs' differential level (0, +0.5 and -0.5 V). Each OTA's common-mode loop is broken at cmc, between kn_cmfb's cmc node and the OTA's top-source gates, by a single-ended Tian probe: a 0 V source in series (+ at the gates) and a current injected into kn_cmfb's node, one OTA at a time; T = (Tv Ti - 1)/(Tv + Ti + 2), pm = 180 + phase of T where |T| falls through 1. The method was checked on a loop of ideal elements with a known answer (a transconductor into R and C, a second pole, feedback through a capacitive divider onto a capacitive input, a 1 GOhm DC path): phase margin, crossover and gain within 1e-8 of the hand formula. kn_cmfb's cmc node touches only capacitors, gates and off switches: 1 GOhm to kn_cmfb's continuous equivalent, vbcm + out_cm - vcm, sets its DC level and is open above a few kHz. cm_loop_db is |T| at 100 kHz, where kn_cmfb's capacitors alone close the loop (above the 1 GOhm paths' corners, below the OTA's common-mode pole); cm_dc_loop_db_* is |T| at 1 Hz, through the continuous equivalent. cm_lf_phase_deg is T's phase at 100 kHz: in this convention (pm = 180 + phase) a negative-feedback loop reads near 0 deg below its poles and an inverted one near 180 deg, which the margin alone would not tell apart (180 + phase at crossover can pass for either); the row cm_loop_sign holds it within 90 deg of 0 in every case (design review, minor points of the review's repairs). It reads -4.3 to -11.6 deg over the four corners, and the phase at 1 Hz, printed as a note, -0.17 to +0.67 deg (signoff sim of cmloop at tt, ss_hot, ss_cold and ff_hot, 2026-12-22 16:17 to 16:19 UTC). The deck no longer sets a nodeset on xcore.lm, a node kn_core does not have (the reset latch is kn_rstlatch's, and this deck drives rst from a source). Per-case names: _a1p1 .. _a2p2, with _plus and _minus for vsw = +-0.5 V. Loop curves in cmloop_a<k><case>.txt.
+kn_core, both kn_ota, both kn_cmfb and kn_bias, phases held static as in ota.sp (p1: the sense capacitors alone on cmc, the refresh capacitors switched to vcm and vbcm; p2: the refresh capacitors across the sense capacitors through kn_cmfb's own switches). The differential loops stay closed: each OTA's inputs sit on the core's summing nodes, whose 1 GOhm DC paths are ota.sp's, and vsw sets both outputs' differential level (0, +0.5 and -0.5 V). Each OTA's common-mode loop is broken at cmc, between kn_cmfb's cmc node and the OTA's top-source gates, by a single-ended Tian probe: a 0 V source in series (+ at the gates) and a current injected into kn_cmfb's node, one OTA at a time; T = (Tv Ti - 1)/(Tv + Ti + 2), pm = 180 + phase of T where |T| falls through 1. The method was checked on a loop of ideal elements with a known answer (a transconductor into R and C, a second pole, feedback through a capacitive divider onto a capacitive input, a 1 GOhm DC path): phase margin, crossover and gain within 1e-8 of the hand formula. kn_cmfb's cmc node touches only capacitors, gates and off switches: 1 GOhm to kn_cmfb's continuous equivalent, vbcm + out_cm - vcm, sets its DC level and is open above a few kHz. cm_loop_db is |T| at 100 kHz, where kn_cmfb's capacitors alone close the loop (above the 1 GOhm paths' corners, below the OTA's common-mode pole); cm_dc_loop_db_* is |T| at 1 Hz, through the continuous equivalent. cm_lf_phase_deg is T's phase at 100 kHz: in this convention (pm = 180 + phase) a negative-feedback loop reads near 0 deg below its poles and an inverted one near 180 deg, which the margin alone would not tell apart (180 + phase at crossover can pass for either); the row cm_loop_sign holds it within 90 deg of 0 in every case (design review, minor points of the review's repairs). It reads -4.3 to -11.6 deg over the four corners, and the phase at 1 Hz, printed as a note, -0.17 to +0.81 deg (signoff sim of cmloop at tt, ss_hot, ss_cold and ff_hot, 2026-12-22 16:17 to 16:19 UTC). The deck no longer sets a nodeset on xcore.lm, a node kn_core does not have (the reset latch is kn_rstlatch's, and this deck drives rst from a source). Per-case names: _a1p1 .. _a2p2, with _plus and _minus for vsw = +-0.5 V. Loop curves in cmloop_a<k><case>.txt.
 
 ### comparator.sp
 
