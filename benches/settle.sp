@@ -1,4 +1,4 @@
-kilonotch settle: A2 settling in its integrating phase, the loop's largest step (Cx and Cd driven together)
+kilonotch settle: A2 settling in its integrating phase through the loop's largest step (Cd's plates move by 0.4 V, Cx sampled v1 = 0)
 .include ../circuit/kn_core.spice
 .include ../circuit/kn_rstlatch.spice
 .include sources.inc

@@ -64,7 +64,7 @@ in the loop's own step: the smallest branch current through the 0.8 V step is 10
 at the slow corners and both ibias ends.
 
 ### A2 through the loop's largest step (settle bench)
-benches/settle.sp drives Cx and Cd together: v2 from +0.40 to -0.40 V with v1 = 0
+benches/settle.sp gives A2 the loop's largest step through Cd alone: Cx sampled v1 = 0 and Cd's plates move by v2 = 0.40 V, so v2 goes from +0.40 to -0.40 V
 (docs/benches.md). Runs: `signoff sim -j 1 --out build/signoff/settle_ss_cold
 signoff/kilonotch.toml settle --corner ss_cold` (2026-12-22 07:25 to 07:28 UTC) and the same
 at ss_hot (--out build/signoff/settle_ss_hot, 07:28 to 07:32 UTC); settle.txt of each run. In
@@ -74,8 +74,10 @@ to 146 uA (ss_hot; 255 to 124 uA at ss_cold) within 1 ns and the n side's rises 
 (413), the folding node fp rises by 40 mV (0.398 to 0.437 V at ss_hot, 0.303 to 0.341 V at
 ss_cold) and fn falls by about 20 mV; both are back within 2 mV by 10 ns. The outputs cross at
 about 3 ns; the largest slope is 0.31 V/ns (ss_hot) and 0.36 V/ns (ss_cold), and its product
-with tau (2.40, 2.06 ns) is 0.75 V: the step is about at the slewing onset, so A2 settles
-nearly as one pole from the start. The output common mode moves by at most 17 mV (ss_hot) and
+with tau (2.40, 2.06 ns) is 0.75 V, which for one-pole settling is the step itself and says
+nothing of slewing (design review, finding 34). The pair's own currents say it: it steers 180
+of its 230 uA half-tail at tt and 153 uA at ss_hot, so A2 is not fully steered and settles
+nearly as one pole from the start (docs/model.md, Slewing onset). The output common mode moves by at most 17 mV (ss_hot) and
 10 mV (ss_cold) during the step and returns. No cascode cuts off, and the pair keeps 0.71 V
 (ss_hot) and 0.99 V (ss_cold) across it. Settling to 0.1 %: 18.00 ns at ss_hot and 15.48 ns
 at ss_cold (20 ns rows); 18.91 and 16.23 ns with ibias at 18 uA, 17.23 and 14.83 ns at 22 uA.
