@@ -49,7 +49,7 @@ kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (I
 
 ### settle.sp
 
-A2 through the loop's largest step: kn_core, kn_ota + kn_cmfb (switched, as transistors) as A2, kn_comparator on out2, kn_bias, kn_clkgen and kn_rstlatch, with the references from kn_refs (100 Ohm, 10 pF at each pin), the inputs from kn_indrv at rest and the clock through kn_clkdrv's buffer (benches/sources.inc); ibias is the parameter ibias (default 20 uA, `--at ibias=18u`). A1 is held: out1 from a source through 1 kOhm a side (about 1/(beta gm) of A1's closed loop), sum1 through 1 kOhm to vcmi, with a kn_cmfb on out1 for the phases' load. Reset until p2 of cycle 4. Cx samples v1 = -0.2 V in cycle 5, so cycle 6's p1 takes v2 = out2p - out2n to +0.4 V; Cx and Cd then sample v1 = 0 and v2 = +0.4 V, and cycle 7's p1 moves both plates at once: the ideal next v2 = v2 - 2 v1 - 2 v2 = -0.4 V, a -0.8 V step (design review, finding 26). Cycle 7's p1 lasts 4 T/2 (the clock source's high phase is stretched), so the value A2 settles to is read 0.2 ns before that p1 falls, 98 ns after it rose. Figures: settle_ns from p1's rise (50 %) to the last time v2 is more than 0.1 % of the step from the settled value; p1_ns, the normal p1 of cycle 6; step_v, settled less held (v2 0.1 ns before p2 falls, before the switching glitch at p1's rise); static_err_pct, settled against the infinite-gain value from the held v1 and v2 (Cx/Ci2 = Cd/Ci2 = 2), % of the step; resid_p1_pct, v2 at p1's rise + p1_ns against settled; slew_v_per_ns, the largest |dv2/dt| in that normal-width window; tau_ns = (t(0.1 %) - t(1 %))/ln 10 from the last crossings; pair figures (design review, finding 34; docs/model.md, section Slewing onset): pair_tail_ua, A2's tail at balance (the two pair devices' currents as p2 holds v2, 0.1 ns before p2 falls); pair_steer_ua, the largest change of (id_p - id_n)/2 from balance in the normal-width window, and pair_steer_frac, that over Itail/2; pair_vid_mv, the pair's largest input change (sum2n - sum2p) from balance in the window; pair_gm_us, the pair devices' mean gm at balance; pair_steer_lin_ua = pair_gm_us x pair_vid_mv / 2, the same step's steered current on the pair's small-signal gm; slew_onset_v = |step_v| x (pair_tail_ua / 2) / pair_steer_lin_ua, the step that steers the pair fully, linear in the step (the model's vsl2); slew_onset_steer_v, the same from the large-signal pair_steer_ua, printed beside it (the pair's own curve compresses that current: it moves 6 to 10 % when the step is halved, the linear form 0.5 to 4.7 %). The step is the parameter vstep (default 0.8 V, `--at vstep=0.4`): A1's held v1 is -vstep/4 in cycle 5, so cycle 7's step is -vstep; branch_min_ua, the smaller of A2's two nmos cascode currents in the window (finding 25: no cascode cuts off); fold_vds_min_v and fold_max_v, the folding nodes' lowest (the sinks' V_DS) and highest levels; cascode_vds_min_v and pair_vsd_min_v; out_cm at the end. It writes settle.txt (p1, v1, v2, the folding nodes, the branch currents, the outputs, the pair currents) for reading the waveforms. 20 ps steps, 480 ns (9.6 cycles); about 1 CPU-minute a run. DC paths for cmc1 and cmc2 at t = 0 only (1 GOhm, open over the run); A2's outputs start at vcm. Step ceiling 0.1 ns: at tt, settle_ns read 12.630 ns against 12.638 ns with a 20 ps ceiling, tau_ns 1.620 against 1.624 and slew_onset_v (then slew x tau) 0.825 against 0.823 V, for 19 against 56 CPU-s a run (signoff sim of the settle bench at tt, 2026-12-22 07:50 UTC and the model bench's settle deck at 07:20 UTC).
+A2 through the loop's largest step: kn_core, kn_ota + kn_cmfb (switched, as transistors) as A2, kn_comparator on out2, kn_bias, kn_clkgen and kn_rstlatch, with the references from kn_refs (100 Ohm, 10 pF at each pin), the inputs from kn_indrv at rest and the clock through kn_clkdrv's buffer (benches/sources.inc); ibias is the parameter ibias (default 20 uA, `--at ibias=18u`). A1 is held: out1 from a source through 1 kOhm a side (about 1/(beta gm) of A1's closed loop), sum1 through 1 kOhm to vcmi, with a kn_cmfb on out1 for the phases' load. Reset until p2 of cycle 4. Cx samples v1 = -0.2 V in cycle 5, so cycle 6's p1 takes v2 = out2p - out2n to +0.4 V; Cx and Cd then sample v1 = 0 and v2 = +0.4 V, and in cycle 7's p1 Cd's plates move by 0.4 V while Cx's carry no charge: the ideal next v2 = v2 - 2 v1 - 2 v2 = -0.4 V, a -0.8 V step (design review, finding 26). Cycle 7's p1 lasts 4 T/2 (the clock source's high phase is stretched), so the value A2 settles to is read 0.2 ns before that p1 falls, 98 ns after it rose. Figures: settle_ns from p1's rise (50 %) to the last time v2 is more than 0.1 % of the step from the settled value; p1_ns, the normal p1 of cycle 6; step_v, settled less held (v2 0.1 ns before p2 falls, before the switching glitch at p1's rise); static_err_pct, settled against the infinite-gain value from the held v1 and v2 (Cx/Ci2 = Cd/Ci2 = 2), % of the step; resid_p1_pct, v2 at p1's rise + p1_ns against settled; slew_v_per_ns, the largest |dv2/dt| in that normal-width window; tau_ns = (t(0.1 %) - t(1 %))/ln 10 from the last crossings; pair figures (design review, finding 34; docs/model.md, section Slewing onset): pair_tail_ua, A2's tail at balance (the two pair devices' currents as p2 holds v2, 0.1 ns before p2 falls); pair_steer_ua, the largest change of (id_p - id_n)/2 from balance in the normal-width window, and pair_steer_frac, that over Itail/2; pair_vid_mv, the pair's largest input change (sum2n - sum2p) from balance in the window; pair_gm_us, the pair devices' mean gm at balance; pair_steer_lin_ua = pair_gm_us x pair_vid_mv / 2, the same step's steered current on the pair's small-signal gm; slew_onset_v = |step_v| x (pair_tail_ua / 2) / pair_steer_lin_ua, the step that steers the pair fully, linear in the step (the model's vsl2); slew_onset_steer_v, the same from the large-signal pair_steer_ua, printed beside it (the pair's own curve compresses that current: it moves 6 to 10 % when the step is halved, the linear form 0.5 to 4.7 %). The step is the parameter vstep (default 0.8 V, `--at vstep=0.4`): A1's held v1 is -vstep/4 in cycle 5, so cycle 7's step is -vstep; branch_min_ua, the smaller of A2's two nmos cascode currents in the window (finding 25: no cascode cuts off); fold_vds_min_v and fold_max_v, the folding nodes' lowest (the sinks' V_DS) and highest levels; cascode_vds_min_v and pair_vsd_min_v; out_cm at the end. It writes settle.txt (p1, v1, v2, the folding nodes, the branch currents, the outputs, the pair currents) for reading the waveforms. 20 ps steps, 480 ns (9.6 cycles); about 1 CPU-minute a run. DC paths for cmc1 and cmc2 at t = 0 only (1 GOhm, open over the run); A2's outputs start at vcm. Step ceiling 0.1 ns: at tt, settle_ns read 12.630 ns against 12.638 ns with a 20 ps ceiling, tau_ns 1.620 against 1.624 and slew_onset_v (then slew x tau) 0.825 against 0.823 V, for 19 against 56 CPU-s a run (signoff sim of the settle bench at tt, 2026-12-22 07:50 UTC and the model bench's settle deck at 07:20 UTC).
 
 ### switches.sp
 

@@ -76,7 +76,8 @@ ss_cold) and fn falls by about 20 mV; both are back within 2 mV by 10 ns. The ou
 about 3 ns; the largest slope is 0.31 V/ns (ss_hot) and 0.36 V/ns (ss_cold), and its product
 with tau (2.40, 2.06 ns) is 0.75 V, which for one-pole settling is the step itself and says
 nothing of slewing (design review, finding 34). The pair's own currents say it: it steers 180
-of its 230 uA half-tail at tt and 153 uA at ss_hot, so A2 is not fully steered and settles
+of its 230 uA half-tail at tt and 153 uA at ss_hot (signoff sim of the settle bench, 2026-12-22
+16:07 to 16:12 UTC), so A2 is not fully steered and settles
 nearly as one pole from the start (docs/model.md, Slewing onset). The output common mode moves by at most 17 mV (ss_hot) and
 10 mV (ss_cold) during the step and returns. No cascode cuts off, and the pair keeps 0.71 V
 (ss_hot) and 0.99 V (ss_cold) across it. Settling to 0.1 %: 18.00 ns at ss_hot and 15.48 ns
