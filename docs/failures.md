@@ -241,3 +241,25 @@ Cause: at ff, 1.89 V, -40 C the sampled output common mode jittered by -+0.5 mV 
 to cycle after the step (make crossings, 2026-12-22 07:50 UTC), against the bench's 0.5 mV
 band; the circuit is periodic, so this was the solver's charge error at the fastest edges.
 Fix: a 0.05 ns step ceiling in the bench (5 cycles, smooth to 1 uV; 42 against 33 CPU-s).
+
+## The slewing onset moved with the step (kilonotch/modelparams.py)
+Cause: the onset taken from the pair's measured largest current change, step x (Itail/2) /
+steered current, moved 6 to 10 % when the settle bench's step was halved, because the pair
+compresses its own current at 68 to 80 % steer (signoff sim of the settle bench at four
+corners, vstep 0.8 and 0.4 V, 2026-12-22 16:07 to 16:12 UTC). Fix: the steered current on
+the pair's small-signal gm at balance, gm x (largest input change) / 2, which moves 0.5 to
+4.7 % (docs/model.md, Slewing onset); the measured form is still printed.
+
+## A1's feedback factor taken as twice A2's (kilonotch/modelparams.py)
+Cause: the model scaled A1's slewing onset by 2 from A2's, but with the summing nodes'
+parasitics counted A1's feedback factor in p1 is 1.64 times A2's at tt. Fix: A1's onset is
+A2's times the ratio of the model's own p1 feedback factors.
+
+## A shorter ring-down moved the notch (benches/ringdown.sp)
+Cause: after reset the summing nodes' common mode settles over about 60 cycles at tt (0.587
+to 0.596 V; at ff_hot at once), and the ring's notch drifts with it (16-cycle windows from
+-0.243 % of fs/4 just after the kick to -0.2125 % at the end), so the 56-cycle record the
+design review planned read 0.0076 % lower than 80 cycles at tt (signoff sim of the ringdown
+bench, 80-cycle records refitted, 2026-12-22 16:02 to 16:17 UTC). Fix: 68 cycles, within
+0.0035 %; the common mode's settling after reset is not mended (signoff/pending:
+ringdown_length).
