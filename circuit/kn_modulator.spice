@@ -2,6 +2,7 @@
 Xclk clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd vss ibias kn_clkgen
 Xbias ibias vbp vbpc vbnc vbn vbcm vdd vss kn_bias
 Xrst rst_int p2 p2b rst rstb vdd vss kn_rstlatch
+Xstart rst rstb vbp vbpc vbnc vbn vdd vss kn_startup
 Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd vss kn_core
 XA1 sum1n sum1p out1p out1n cmc1 vbp vbpc vbnc vbn vdd vss kn_ota
