@@ -24,8 +24,6 @@ Vrstb rstb 0 {vdd}
 * the reset latch holds while p2 is low: start it at reset off
 .nodeset v(xcore.lm)=0
 Xbias ibias vbp vbpc vbnc vbn vbcm vdd 0 kn_bias
-* vbn's reset start-up, off
-Xstart rst rstb vbp vbpc vbnc vbn vdd 0 kn_startup
 Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 kn_core
 * A1 and A2, inputs through the Tian probes (inp = sum_n, inn = sum_p)
@@ -131,10 +129,6 @@ foreach sv 1 0
   echo "tail_vsd_a1$ph = $&t1"
   echo "tail_vsd_a2$ph = $&t2"
   echo "supply_ma_$ph = $&ivdd"
-  let ist = 1e6*@m.xstart.xb12.msky130_fd_pr__pfet_01v8[id]
-  let isv = 1e9*@m.xstart.xbs.msky130_fd_pr__nfet_01v8_lvt[id]
-  echo "startup_off_ua = $&ist"
-  echo "startup_vbn_na = $&isv"
   echo "in_cm_a1$ph = $&icm1"
   echo "in_cm_a2$ph = $&icm2"
 * Tian probe, run 1: voltage injection

@@ -43,6 +43,10 @@ kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (I
 
 kn_core, both kn_ota and kn_bias, phases held static (design review, finding 5): p1 loading: p1 = p1d = vdd, p2 = p2d = 0 (integrate); p2 loading: the other way (sample). Each kn_cmfb is replaced by its continuous equivalent: the OTA's output common mode, sensed without loading, drives cmc = vbcm + (out_cm - vcm) (an ideal error amplifier referenced to vcm and vbcm; kn_cmfb's DC level shift, at its DC gain of 1), and kn_cmfb's sense capacitors load the outputs. In the p2 loading its refresh capacitors do too. Capacitor-only nodes: with the phases static only the four summing nodes touch nothing but capacitors, gates and off switches (every other plate is switched to a source). Each gets a DC path to a level that tracks its own output, vcmi + (out - vcm) -/+ vsw/2: a DC copy of its integrating capacitor, which closes the OTA at DC (so the operating point is defined, with offset too). The path is 1 GOhm, not the design review's 1 TOhm: through 1 TOhm the leakage into each summing node (input-pair gate, off switches: about 0.2 pA) held it near 0.83 V instead of 0.60 V, and the input pair's tail at 0.14 V (ss_cold). 1 GOhm leaves about 0.2 mV and is still open where it matters: Ci's impedance is 4 kOhm at crossover (100..270 MHz), and gain_db is read at the OTA's own pins, so the path does not enter it. vsw sets the outputs' differential DC level: gain_db is the worst of vsw = 0, +0.5 V and -0.5 V (the note lines give each and the level reached). The loop is broken by a differential Tian probe at each OTA input (a 0 V source in series and a current injected on the core's side). Both loops are broken at once: in each loading the other integrator's capacitors are switched to vcm or vcmi, so the loops do not couple. T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection); pm = 180 + phase of T where |T| = 1. gain_db = OTA's outp-outn over inp-inn at 10 Hz. kn_cmfb's sense capacitors (one 50 fF unit a side) and its refresh capacitors (two units a side), which touch the outputs only on p2 (set to 1e-21 F for the p1 loading).
 
+### powerup.sp
+
+Power-up (design review, finding 33): every other deck starts from the operating point, so none shows how long the bias takes from a dead supply. This one starts from zero with uic: vdd, vcm and vcmi ramp linearly from 0 to their levels in tr = 1 us (a supply that a regulator brings up in a microsecond; a slower ramp gives the bias the ramp's time too), and ibias ramps from 0 at half the ramp to its value at the ramp's end (a reference that needs about half the supply to start); ibias is the parameter ibias (`--at ibias=18u`). The clock is a 20 MHz square at the supply's level (a source times v(vdd)), into kn_clkgen. rst_int is high from the start, as kn_ctrl holds it while rst_n is low, and falls at p2 of cycle 48 (2.425 us): rst_n rising at 2.0 us, 1 us after vdd is in range, plus kn_ctrl's 8 cycles. Blocks: kn_bias, kn_startup, kn_clkgen, kn_rstlatch, kn_core (extracted) with both kn_ota and both kn_cmfb as in kn_modulator, 10 fF of comparator input on out2; inputs and DAC plates at vcm through 1 kOhm (kn_dac and kn_comparator are not needed for the bias and the common mode). 80 cycles (4 us), KLU, 1 ns step ceiling: about 47 CPU-s a run (/usr/bin/time on signoff sim at tt, 2026-12-22 16:30 UTC). The post script (benches/powerup_post.py) samples each OTA's sink current (both sinks) and output common mode at the ends of p1 and p2 of every cycle; the final value is the run's last sample. sink_settle_us (cm_settle_us) is the time from the ramp's start from which the sinks stay within 1 % of final (the common mode within 10 mV) through the rest of reset; if they are not within it as reset ends, the time is taken over the whole run instead, so a level that reset leaves wrong shows as a time past the release. powerup_us is the later of the two, over both OTAs. Reset's release is judged apart: as the reset switches open, the folding nodes drop by about 80 mV and pull vbn down through the sinks' gate-drain capacitance, about 5 % less sink current for two cycles (release_dip_pct); it comes with every release from reset, bias settled or not. sink_reset_shift_pct is the sinks' current at reset's last sample against final; sink_drift_pct, the sinks' change over the last 10 cycles (the final value must be final). startup_peak_ua and startup_end_ua: kn_startup's feed current.
+
 ### ringdown.sp
 
 kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 1: reset for 8 cycles, then loop_en = 0 and one kick 8 cycles after reset is released. 80 cycles in all (design review, finding 9). The post script (benches/ringdown_post.py) samples v2 = out2p - out2n once a cycle at the end of p1, fits from the kick + 4 cycles on (finding 6), and prints notch_err_pct and pole_radius, and the kick's charge against Cb0 x (vrefp - vrefn) as kick_ratio (finding 4). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC).
@@ -50,6 +54,10 @@ kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (I
 ### settle.sp
 
 A2 through the loop's largest step: kn_core, kn_ota + kn_cmfb (switched, as transistors) as A2, kn_comparator on out2, kn_bias, kn_clkgen and kn_rstlatch, with the references from kn_refs (100 Ohm, 10 pF at each pin), the inputs from kn_indrv at rest and the clock through kn_clkdrv's buffer (benches/sources.inc); ibias is the parameter ibias (default 20 uA, `--at ibias=18u`). A1 is held: out1 from a source through 1 kOhm a side (about 1/(beta gm) of A1's closed loop), sum1 through 1 kOhm to vcmi, with a kn_cmfb on out1 for the phases' load. Reset until p2 of cycle 4. Cx samples v1 = -0.2 V in cycle 5, so cycle 6's p1 takes v2 = out2p - out2n to +0.4 V; Cx and Cd then sample v1 = 0 and v2 = +0.4 V, and cycle 7's p1 moves both plates at once: the ideal next v2 = v2 - 2 v1 - 2 v2 = -0.4 V, a -0.8 V step (design review, finding 26). Cycle 7's p1 lasts 4 T/2 (the clock source's high phase is stretched), so the value A2 settles to is read 0.2 ns before that p1 falls, 98 ns after it rose. Figures: settle_ns from p1's rise (50 %) to the last time v2 is more than 0.1 % of the step from the settled value; p1_ns, the normal p1 of cycle 6; step_v, settled less held (v2 0.1 ns before p2 falls, before the switching glitch at p1's rise); static_err_pct, settled against the infinite-gain value from the held v1 and v2 (Cx/Ci2 = Cd/Ci2 = 2), % of the step; resid_p1_pct, v2 at p1's rise + p1_ns against settled; slew_v_per_ns, the largest |dv2/dt| in that normal-width window; tau_ns = (t(0.1 %) - t(1 %))/ln 10 from the last crossings; slew_onset_v = slew_v_per_ns x tau_ns; branch_min_ua, the smaller of A2's two nmos cascode currents in the window (finding 25: no cascode cuts off); fold_vds_min_v and fold_max_v, the folding nodes' lowest (the sinks' V_DS) and highest levels; cascode_vds_min_v and pair_vsd_min_v; out_cm at the end. It writes settle.txt (p1, v1, v2, the folding nodes, the branch currents, the outputs) for reading the waveforms. 20 ps steps, 480 ns (9.6 cycles); about 1 CPU-minute a run. DC paths for cmc1 and cmc2 at t = 0 only (1 GOhm, open over the run); A2's outputs start at vcm. Step ceiling 0.1 ns: at tt, settle_ns read 12.630 ns against 12.638 ns with a 20 ps ceiling, tau_ns 1.620 against 1.624 and slew_onset_v 0.825 against 0.823 V, for 19 against 56 CPU-s a run (signoff sim of the settle bench at tt, 2026-12-22 07:50 UTC and the model bench's settle deck at 07:20 UTC).
+
+### startup.sp
+
+kn_bias and kn_startup at the operating point, with rst high (reset) and then low. A probe sink finger (8/6, as the OTA's, its drain at 0.35 V, a folding node's level) reads vbn as a current. startup_shift_pct: the probe's current in reset against out of reset, the level that reset leaves on vbn against kn_bias's own (a mismatch row runs it over 10 fixed-seed samples). startup_off_ua: kn_startup's supply current out of reset (its feed pfet's drain current); startup_on_ua, the same in reset; startup_vbn_na, the leakage between vbn and kn_startup's own diode out of reset. Two operating points, a second or two a corner.
 
 ### switches.sp
 

@@ -136,8 +136,8 @@ the phases' ends, 35.5 and 48.7 mV at its peak, 3 ns into p1 of the third cycle 
 reset.
 
 ### kn_bias
-Every branch mirrors the 20 uA bench current: no self-biased loop, so no start-up. Order of
-dependence ibias -> vbpc, vbp -> vbnc -> vbn -> vbcm. Mirrors that set OTA currents are
+Every branch mirrors the 20 uA bench current: no self-biased loop, so no start-up loop to
+trigger; vbn's power-up is kn_startup's (below). Order of dependence ibias -> vbpc, vbp -> vbnc -> vbn -> vbcm. Mirrors that set OTA currents are
 wide-swing cascoded so that each reference device sees the V_DS of the OTA device it copies,
 with the OTA's finger widths (one 8/6 sink finger and one 8/1 cascode finger for vbn). vbpc
 puts the OTA's pmos cascode sources about 0.25 V under vdd; vbnc puts the folding nodes at
@@ -148,6 +148,41 @@ widths, a few percent of the replica's current, which the CMFB takes up. Left: t
 V_SD differs from this mirror's, so the tail runs about 6 % over its 440 uA of fingers and
 the output common mode sits a few mV high (ota bench 0.903 to 0.907 V). About 100 uA from vdd
 at tt, 120 uA with ibias.
+
+### kn_startup (vbn's power-up)
+The L 6 sinks of both OTAs put about 55 pF of gate on vbn, which kn_bias's vbn branch
+charges with 10 uA; the branch's diode then settles it with C/gm, about 0.4 us (design review,
+finding 33). Before kn_startup the sinks came within 1 % of their final current 6.70 us after
+the supply began to rise at tt and 6.55 us at ss_cold, and reset (released at 2.425 us) ended
+with them at 4 % of it (signoff sim of the power-up bench without kn_startup, 240 cycles,
+2026-12-22 16:12 to 16:15 UTC).
+
+kn_startup is kn_bias's vbn branch nine times over (the same fingers, nf = 9) into a diode of
+its own, bx. In reset XBL feeds the copy and XBS joins bx to vbn: about 100 uA on vbn, which
+slews 55 pF in about 0.4 us and settles with a tenth of the branch's time constant. Out of
+reset XBL and XBS open and XBD grounds bx, so the copy carries no current; in normal
+operation kn_startup draws 0.13 nA at tt and 29 nA at ff_hot (startup_off_ua, signoff sim of
+the startup bench, 16:23 UTC). Only XBS touches vbn, and it opens between two nodes at the
+same level, so only its own channel charge reaches vbn. The switches are lvt: at ss -40 C a
+regular nfet with its source at 0.8 V hardly conducts from a 1.71 V gate. XBS is 16 um wide:
+its resistance with vbn's 55 pF set the last part of the settling (4 um: 1.95 us at ss_cold).
+Power: 0.16 mW in reset only. A later version with four OTAs doubles vbn's load: nf = 19 in
+the copy keeps the same time.
+
+After kn_startup: powerup_us 1.747 us at tt, 1.797 at ss_cold, 1.747 at ss_hot, 1.697 at
+ff_hot and 1.847 at ss_cold with 18 uA of ibias (signoff sim of the power-up bench,
+2026-12-22 16:17 to 16:20 UTC); the level reset leaves on vbn is within -0.20 to +0.25 % of
+kn_bias's own at every corner (startup bench, 16:23 UTC).
+
+Left: in reset vbn sits at the level of the copy and kn_bias's branch together, weighted
+nine to one, while out of reset it returns to kn_bias's own, which differs by that branch's
+mismatch: sigma 3.6 % of sink current (startup bench at tt, 10 fixed-seed samples, 16:23
+UTC), mostly XM12 (a 2.3 um^2 pfet). The difference then settles with kn_bias's own time
+constant, 0.4 to 0.6 us: over 4 mismatch samples of the power-up bench at tt, powerup_us
+read 1.80 to 3.42 us (16:20 to 16:22 UTC). The copy's weight does not help (four times:
+sigma 3.4 %, nineteen times: 3.7 %). Larger mirror devices in kn_bias's vbn branch shrink it;
+an active diode in reset (kn_bias's diode node parted from vbn, an amplifier driving vbn to
+where its own branch balances) would remove it.
 
 ### kn_comparator
 StrongARM latch and a NOR SR latch. It evaluates while the strobe is high and precharges
