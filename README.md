@@ -17,9 +17,9 @@ at +-j.
                |                 |                          |
    +-----------v-----------------v------------+      +------v-----+
    | kn_core: MIM unit array, both integrators|<-----| kn_bias    |
-   |  Ca0 Cb0 Ci1 Cr | Cx Ci2 Cd + TG switches |      +------------+
-   |  sum1 out1      | sum2 out2               |  vb* to both OTAs
-   +---^---+----^----+---^---+----^------------+
+   |  Ca0 Cb0 Ci1 Cr | Cx Ci2 Cd + TG switches |      | kn_startup |
+   |  sum1 out1      | sum2 out2               |      +------------+
+   +---^---+----^----+---^---+----^------------+  vb* to both OTAs
        |   v    |        |   v    |
   kn_ota+kn_cmfb (A1) kn_ota+kn_cmfb (A2) -> kn_comparator -> SR -> dout
        ^                                       |

@@ -12,8 +12,8 @@ Delta-Sigma A/D Modulation at 10.7MHz" (section "Filter structure", Table 3).
                |                 |                          |
    +-----------v-----------------v------------+      +------v-----+
    | kn_core: MIM unit array, both integrators|<-----| kn_bias    |
-   |  Ca0 Cb0 Ci1 Cr | Cx Ci2 Cd + TG switches |      +------------+
-   +---^---+----^----+---^---+----^------------+
+   |  Ca0 Cb0 Ci1 Cr | Cx Ci2 Cd + TG switches |      | kn_startup |
+   +---^---+----^----+---^---+----^------------+      +------------+
        |   v    |        |   v    |
   kn_ota+kn_cmfb (A1) kn_ota+kn_cmfb (A2) -> kn_comparator -> dout
        ^                                       |

@@ -172,7 +172,13 @@ the copy keeps the same time.
 After kn_startup: powerup_us 1.747 us at tt, 1.797 at ss_cold, 1.747 at ss_hot, 1.697 at
 ff_hot and 1.847 at ss_cold with 18 uA of ibias (signoff sim of the power-up bench,
 2026-12-22 16:17 to 16:20 UTC); the level reset leaves on vbn is within -0.20 to +0.25 % of
-kn_bias's own at every corner (startup bench, 16:23 UTC).
+kn_bias's own at every corner (startup bench, 16:23 UTC). The ring-down bench at tt, which
+starts from the operating point and releases reset after 8 cycles, reads a notch of -0.2094 %
+with kn_startup against -0.2203 % without it, and a fit residual of 0.017 against 0.366 mV:
+without it the summing nodes' common mode was still moving through the ring-down (0.586 to
+0.597 V from cycle 12 to 78), with it it is still from cycle 18 on (signoff sim of the
+ringdown bench, nominal, 16:26 and 16:36 UTC); the deck's start disturbs the bias, and reset
+now restores it.
 
 Left: in reset vbn sits at the level of the copy and kn_bias's branch together, weighted
 nine to one, while out of reset it returns to kn_bias's own, which differs by that branch's
