@@ -177,8 +177,11 @@ starts from the operating point and releases reset after 8 cycles, reads a notch
 with kn_startup against -0.2203 % without it, and a fit residual of 0.017 against 0.366 mV:
 without it the summing nodes' common mode was still moving through the ring-down (0.586 to
 0.597 V from cycle 12 to 78), with it it is still from cycle 18 on (signoff sim of the
-ringdown bench, nominal, 16:26 and 16:36 UTC); the deck's start disturbs the bias, and reset
-now restores it.
+ringdown bench, nominal, 16:26 and 16:36 UTC). The deck's operating point has A1's folding
+nodes at 0.07 V (0.34 V in operation); as they rise in the first 100 ns they lift vbn by
+51 mV through the sinks' gate-drain capacitance. Without kn_startup vbn was still 5 mV high
+(about 7 % more sink current) at 2 us; with it, vbn is back within 0.3 mV by 500 ns (the same
+deck with vbn saved, 2 us, 16:42 UTC).
 
 Left: in reset vbn sits at the level of the copy and kn_bias's branch together, weighted
 nine to one, while out of reset it returns to kn_bias's own, which differs by that branch's
