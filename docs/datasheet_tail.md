@@ -23,5 +23,9 @@
   were not run.
 - kn_ctrl was routed by the stock flow and timed at the kit's slow (ss, -40 C, 1.60 V) and
   fast (ff, -40 C, 1.95 V) Liberty corners; its routed netlist was not simulated.
-- Not run: supply and reference rejection, clock jitter, start-up from a supply ramp, ESD,
-  aging, any temperature outside -40 to 85 C, any supply outside 1.71 to 1.89 V.
+- Start-up from a supply ramp is run for the bias and the OTAs' output common mode only
+  (power-up bench: a 1 us ramp, at tt and ss_cold in the sign-off, once at ss_hot, ff_hot
+  and 18 uA of ibias); the first conversion after power-up, slower ramps, and the power-up
+  time under mismatch beyond four samples were not run.
+- Not run: supply and reference rejection, clock jitter, ESD, aging, any temperature
+  outside -40 to 85 C, any supply outside 1.71 to 1.89 V.
