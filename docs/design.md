@@ -166,7 +166,7 @@ the startup bench, 16:23 UTC). Only XBS touches vbn, and it opens between two no
 same level, so only its own channel charge reaches vbn. The switches are lvt: at ss -40 C a
 regular nfet with its source at 0.8 V hardly conducts from a 1.71 V gate. XBS is 16 um wide:
 its resistance with vbn's 55 pF set the last part of the settling (4 um: 1.95 us at ss_cold).
-Power: 0.16 mW in reset only. A later version with four OTAs doubles vbn's load: nf = 19 in
+Power: 0.16 mW in reset only; the modulator bench at tt reads 4.336 mW with kn_startup (row 4.5 mW; signoff sim, nominal, 2026-12-22 16:44 to 16:57 UTC). A later version with four OTAs doubles vbn's load: nf = 19 in
 the copy keeps the same time.
 
 After kn_startup: powerup_us 1.747 us at tt, 1.797 at ss_cold, 1.747 at ss_hot, 1.697 at
