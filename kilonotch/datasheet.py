@@ -24,6 +24,8 @@ SOURCE = {
     "cmfb": "schematic",
     "cmloop": "schematic OTAs, extracted core as load",
     "dac_refs": "schematic",
+    "powerup": "schematic blocks, extracted core",
+    "startup": "schematic",
     "switches": "schematic",
     "clkgen": "schematic",
     "comparator": "schematic",

@@ -263,3 +263,25 @@ design review planned read 0.0076 % lower than 80 cycles at tt (signoff sim of t
 bench, 80-cycle records refitted, 2026-12-22 16:02 to 16:17 UTC). Fix: 68 cycles, within
 0.0035 %; the common mode's settling after reset is not mended (signoff/pending:
 ringdown_length).
+
+## vbn took 6.7 us to come up (kn_bias)
+Cause: the L 6 sinks of both OTAs put about 55 pF of gate on vbn, charged by kn_bias's 10 uA
+vbn branch: the sinks came within 1 % of their final current 6.70 us after the supply began
+to rise at tt (6.55 us at ss_cold), and reset ended with them 4 % low (signoff sim of the
+power-up bench without a start-up path, 2026-12-22 16:12 to 16:15 UTC). Every other deck
+starts from the operating point, so none showed it (design review, finding 33). Fix:
+kn_startup, a nine-fold copy of the vbn branch joined to vbn in reset only: 1.75 us at tt.
+
+## Two switches onto vbn opened out of step (kn_startup)
+Cause: in the first cut the copy's feed and its diode each had their own switch onto vbn; as
+rst fell the diode's switch, with the lower source, stayed on longer and pulled about 200 fC
+off vbn, so the sinks were 2.8 % low after release and took about 0.4 us to recover (power-up
+bench at tt, 16:07 UTC). Fix: the copy has its own diode node, joined to vbn by one switch
+between two nodes at the same level.
+
+## Regular-Vt switches in kn_startup at ss_cold
+Cause: with their sources near 0.8 V and 1.71 V on the gate, regular nfets hardly conducted
+at ss -40 C; the copy's feed collapsed and reset left the sinks 11 % low (848 against 955 uA;
+power-up bench at ss_cold, 16:10 UTC). Fix: lvt switches. The joining switch, 4 um wide,
+then set the end of the settling with vbn's 55 pF (1.95 us at ss_cold, 16:11 UTC); at 16 um
+it reads 1.80 us (16:17 UTC).
