@@ -1,7 +1,8 @@
 kilonotch ota: gain and phase margin of A1 and A2 in their switched-capacitor loadings
 .include ../circuit/kn_core.spice
 Vdd vdd 0 {vdd}
-Iib vdd ibias 20u
+.param ibias=20u
+Iib vdd ibias {ibias}
 Vcm vcm 0 0.9
 Vcmi vcmi 0 0.6
 * inputs and DAC plates at vcm; the DAC plate through 1 kOhm, its switch's Ron
@@ -21,8 +22,6 @@ Bp2d p2d 0 v = v(vdd)*(1-v(sel))
 Bp2db p2db 0 v = v(vdd)*v(sel)
 Vrst rst 0 0
 Vrstb rstb 0 {vdd}
-* the reset latch holds while p2 is low: start it at reset off
-.nodeset v(xcore.lm)=0
 Xbias ibias vbp vbpc vbnc vbn vbcm vdd 0 kn_bias
 Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 kn_core
@@ -66,6 +65,8 @@ Bf2n f2n 0 v = v(vcmi) + v(out2n) - v(vcm) + v(sw)/2
 set num_threads=1
 let worst1 = 1000
 let worst2 = 1000
+let mmin = 1000
+set mdev = none
 foreach sv 1 0
   alter vsel dc = $sv
   if $sv = 1
@@ -104,6 +105,38 @@ foreach sv 1 0
     let ga1 = mean(a1)
     let ga2 = mean(a2)
     echo "note: $ph, vsw $s V: A1 $&ga1 dB, A2 $&ga2 dB"
+* each device's V_DS - V_DSAT at the swing's edges
+    if abs($s) > 0.1
+      foreach a xa1 xa2
+        foreach d xmt xmqp xmqn xmup xmun
+          let vm = abs(@m.{$a}.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$a}.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
+          echo "margin_v_$d = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.{$d} V_DS - V_DSAT $&vm V"
+          if vm < mmin
+            let mmin = vm
+            set mdev = "{$a}.{$d} ($ph, vsw $s V)"
+          end
+        end
+        foreach d xmip xmin
+          let vm = abs(@m.{$a}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$a}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+          echo "margin_v_$d = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.{$d} V_DS - V_DSAT $&vm V"
+          if vm < mmin
+            let mmin = vm
+            set mdev = "{$a}.{$d} ($ph, vsw $s V)"
+          end
+        end
+        foreach d xmsp xmsn xmcp xmcn
+          let vm = abs(@m.{$a}.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$a}.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+          echo "margin_v_$d = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.{$d} V_DS - V_DSAT $&vm V"
+          if vm < mmin
+            let mmin = vm
+            set mdev = "{$a}.{$d} ($ph, vsw $s V)"
+          end
+        end
+      end
+    end
     if ga1 < g1
       let g1 = ga1
     end
@@ -187,5 +220,7 @@ foreach sv 1 0
   alter @iz2p[acmag] = 0
   alter @iz2n[acmag] = 0
 end
+echo "margin_min_v = $&mmin"
+echo "note: smallest V_DS - V_DSAT at +-0.5 V output: $mdev"
 .endc
 .end
