@@ -2,9 +2,9 @@ kilonotch modulator: the whole circuit converting a -6 dBFS tone 50 kHz above fs
 .include ../circuit/kn_modulator.spice
 .include ctrl_cosim.inc
 .include sources.inc
-.param T=50n fin=5.05e6 amp=0.125
+.param T=50n fin=5.05e6 amp=0.125 ibias=20u
 Vdd vdd 0 {vdd}
-Iib vdd ibias 20u
+Iib vdd ibias {ibias}
 * references through their buffers, decoupled at the pins
 Xref vrefp vrefn vcm vcmi kn_refs
 * -6 dBFS: 0.25 V differential amplitude against a full scale of vrefp - vrefn = 0.5 V

@@ -67,6 +67,8 @@ let worst1 = 1000
 let worst2 = 1000
 let mmin = 1000
 set mdev = none
+let gmax = 0
+set gdev = none
 foreach sv 1 0
   alter vsel dc = $sv
   if $sv = 1
@@ -108,31 +110,70 @@ foreach sv 1 0
 * each device's V_DS - V_DSAT at the swing's edges
     if abs($s) > 0.1
       foreach a xa1 xa2
-        foreach d xmt xmqp xmqn xmup xmun
-          let vm = abs(@m.{$a}.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$a}.{$d}.msky130_fd_pr__pfet_01v8[vdsat])
-          echo "margin_v_$d = $&vm"
-          echo "note: $ph, vsw $s V: {$a}.{$d} V_DS - V_DSAT $&vm V"
+        let vm = abs(@m.{$a}.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$a}.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+        echo "margin_v_xmt = $&vm"
+        echo "note: $ph, vsw $s V: {$a}.xmt V_DS - V_DSAT $&vm V"
+        if vm < mmin
+          let mmin = vm
+          set mdev = "{$a}.xmt ($ph, vsw $s V)"
+        end
+        foreach x p n
+          let vm = abs(@m.{$a}.xmi{$x}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$a}.xmi{$x}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+          echo "margin_v_xmi{$x} = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.xmi{$x} V_DS - V_DSAT $&vm V"
           if vm < mmin
             let mmin = vm
-            set mdev = "{$a}.{$d} ($ph, vsw $s V)"
+            set mdev = "{$a}.xmi{$x} ($ph, vsw $s V)"
           end
         end
-        foreach d xmip xmin
-          let vm = abs(@m.{$a}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$a}.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-          echo "margin_v_$d = $&vm"
-          echo "note: $ph, vsw $s V: {$a}.{$d} V_DS - V_DSAT $&vm V"
+        foreach x p n
+          let vm = abs(@m.{$a}.xms{$x}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$a}.xms{$x}.msky130_fd_pr__nfet_01v8[vdsat])
+          echo "margin_v_xms{$x} = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.xms{$x} V_DS - V_DSAT $&vm V"
           if vm < mmin
             let mmin = vm
-            set mdev = "{$a}.{$d} ($ph, vsw $s V)"
+            set mdev = "{$a}.xms{$x} ($ph, vsw $s V)"
           end
         end
-        foreach d xmsp xmsn xmcp xmcn
-          let vm = abs(@m.{$a}.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$a}.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-          echo "margin_v_$d = $&vm"
-          echo "note: $ph, vsw $s V: {$a}.{$d} V_DS - V_DSAT $&vm V"
+        foreach x p n
+          let vm = abs(@m.{$a}.xmc{$x}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$a}.xmc{$x}.msky130_fd_pr__nfet_01v8[vdsat])
+          echo "margin_v_xmc{$x} = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.xmc{$x} V_DS - V_DSAT $&vm V"
           if vm < mmin
             let mmin = vm
-            set mdev = "{$a}.{$d} ($ph, vsw $s V)"
+            set mdev = "{$a}.xmc{$x} ($ph, vsw $s V)"
+          end
+        end
+        foreach x p n
+          let vm = abs(@m.{$a}.xmq{$x}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$a}.xmq{$x}.msky130_fd_pr__pfet_01v8[vdsat])
+          echo "margin_v_xmq{$x} = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.xmq{$x} V_DS - V_DSAT $&vm V"
+          if vm < mmin
+            let mmin = vm
+            set mdev = "{$a}.xmq{$x} ($ph, vsw $s V)"
+          end
+        end
+        foreach x p n
+          let vm = abs(@m.{$a}.xmu{$x}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$a}.xmu{$x}.msky130_fd_pr__pfet_01v8[vdsat])
+          echo "margin_v_xmu{$x} = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.xmu{$x} V_DS - V_DSAT $&vm V"
+          if vm < mmin
+            let mmin = vm
+            set mdev = "{$a}.xmu{$x} ($ph, vsw $s V)"
+          end
+        end
+* each output's conductance, nmos stack and pmos stack, uS
+        foreach x p n
+          let gn = 1e6*@m.{$a}.xmc{$x}.msky130_fd_pr__nfet_01v8[gds]*(@m.{$a}.xms{$x}.msky130_fd_pr__nfet_01v8[gds]+@m.{$a}.xmi{$x}.msky130_fd_pr__pfet_01v8_lvt[gds])/(@m.{$a}.xmc{$x}.msky130_fd_pr__nfet_01v8[gm]+abs(@m.{$a}.xmc{$x}.msky130_fd_pr__nfet_01v8[gmbs]))
+          let gp = 1e6*@m.{$a}.xmq{$x}.msky130_fd_pr__pfet_01v8[gds]*@m.{$a}.xmu{$x}.msky130_fd_pr__pfet_01v8[gds]/(@m.{$a}.xmq{$x}.msky130_fd_pr__pfet_01v8[gm]+abs(@m.{$a}.xmq{$x}.msky130_fd_pr__pfet_01v8[gmbs]))
+          echo "note: $ph, vsw $s V: {$a} output of xmc{$x}: nmos stack $&gn uS, pmos stack $&gp uS"
+          if gn > gmax
+            let gmax = gn
+            set gdev = "{$a}.xmc{$x}, nmos cascode over xms{$x} and xmi{$x} ($ph, vsw $s V)"
+          end
+          if gp > gmax
+            let gmax = gp
+            set gdev = "{$a}.xmq{$x}, pmos cascode over xmu{$x} ($ph, vsw $s V)"
           end
         end
       end
@@ -222,5 +263,7 @@ foreach sv 1 0
 end
 echo "margin_min_v = $&mmin"
 echo "note: smallest V_DS - V_DSAT at +-0.5 V output: $mdev"
+echo "g_stack_max_us = $&gmax"
+echo "note: largest output stack conductance at +-0.5 V output: $gdev"
 .endc
 .end
