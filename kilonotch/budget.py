@@ -15,9 +15,9 @@ CHANNEL_HZ = 2.0 * measure.BAND_HZ  # 200 kHz around fs/4
 IN_BAND = CHANNEL_HZ / (FS_HZ / 2.0)
 FS_POWER = loop.FS_VOLTS ** 2 / 2.0  # V^2 of a 0 dBFS sine
 
-# OTA worst DC gain, dB: ota bench with the OTA whose sinks carry more than its tail,
-# signoff sim at each corner, extracted core, 2026-12-22 07:25 to 07:26 UTC
-OTA_GAIN_DB = {"tt": 64.2, "ss_cold": 65.3, "ss_hot": 60.7, "ff_hot": 62.4}
+# OTA worst DC gain, dB: ota bench with the 192 um nmos cascodes and the 42-finger tail,
+# signoff sim at each corner, extracted core, ibias 20 uA, 2026-12-22 16:29 to 16:30 UTC
+OTA_GAIN_DB = {"tt": 63.5, "ss_cold": 64.2, "ss_hot": 61.1, "ff_hot": 62.1}
 # ring-down of the same run (extracted core, all effects), for comparison
 RINGDOWN = {"tt": (-0.186, 0.9988), "ss_cold": (-0.148, 0.9992),
             "ss_hot": (-0.179, 0.9986), "ff_hot": (-0.162, 0.9983)}

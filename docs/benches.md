@@ -37,11 +37,11 @@ kn_dac as in dac.sp, through the datasheet's references (sources.inc's kn_refs: 
 
 ### modulator.sp
 
-kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 0: reset for 8 cycles, then convert. 32 + 256 cycles (design review, finding 9): the post script (benches/modulator_post.py) takes dout once a cycle, drops the first 32 cycles, recovers the tone from the next 256 by quadrature demodulation and prints stf_err_db against the ideal signal transfer |STF| = 1, and v1_max and v2_max, the largest differential states at the ends of the integrating phases. power_mw is the transient average over the 256 cycles of the supply's power, the 20 uA bench current included (it is drawn from the same supply). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC). The post script also prints cm1_dev_mv and cm2_dev_mv, the largest excursion of A1's and A2's output common mode from 0.9 V at the ends of p1 and p2 (22 and 47 ns into each cycle) from the first cycle out of reset to the end, and cm1_dev_peak_mv, cm2_dev_peak_mv, its largest instantaneous value over the same span; printed only, no row.
+kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 0: reset for 8 cycles, then convert. 32 + 256 cycles (design review, finding 9): the post script (benches/modulator_post.py) takes dout once a cycle, drops the first 32 cycles, recovers the tone from the next 256 by quadrature demodulation and prints stf_err_db against the ideal signal transfer |STF| = 1, and v1_max and v2_max, the largest differential states at the ends of the integrating phases. power_mw is the transient average over the 256 cycles of the supply's power, the bench current included (it is drawn from the same supply). ibias is the parameter ibias (default 20 uA, `--at ibias=22u` for the power at the top of the tolerance). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC). The post script also prints cm1_dev_mv and cm2_dev_mv, the largest excursion of A1's and A2's output common mode from 0.9 V at the ends of p1 and p2 (22 and 47 ns into each cycle) from the first cycle out of reset to the end, and cm1_dev_peak_mv, cm2_dev_peak_mv, its largest instantaneous value over the same span; printed only, no row.
 
 ### ota.sp
 
-kn_core, both kn_ota and kn_bias, phases held static (design review, finding 5): p1 loading: p1 = p1d = vdd, p2 = p2d = 0 (integrate); p2 loading: the other way (sample). Each kn_cmfb is replaced by its continuous equivalent: the OTA's output common mode, sensed without loading, drives cmc = vbcm + (out_cm - vcm) (an ideal error amplifier referenced to vcm and vbcm; kn_cmfb's DC level shift, at its DC gain of 1), and kn_cmfb's sense capacitors load the outputs. In the p2 loading its refresh capacitors do too. Capacitor-only nodes: with the phases static only the four summing nodes touch nothing but capacitors, gates and off switches (every other plate is switched to a source). Each gets a DC path to a level that tracks its own output, vcmi + (out - vcm) -/+ vsw/2: a DC copy of its integrating capacitor, which closes the OTA at DC (so the operating point is defined, with offset too). The path is 1 GOhm, not the design review's 1 TOhm: through 1 TOhm the leakage into each summing node (input-pair gate, off switches: about 0.2 pA) held it near 0.83 V instead of 0.60 V, and the input pair's tail at 0.14 V (ss_cold). 1 GOhm leaves about 0.2 mV and is still open where it matters: Ci's impedance is 4 kOhm at crossover (100..270 MHz), and gain_db is read at the OTA's own pins, so the path does not enter it. vsw sets the outputs' differential DC level: gain_db is the worst of vsw = 0, +0.5 V and -0.5 V (the note lines give each and the level reached). The loop is broken by a differential Tian probe at each OTA input (a 0 V source in series and a current injected on the core's side). Both loops are broken at once: in each loading the other integrator's capacitors are switched to vcm or vcmi, so the loops do not couple. T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection); pm = 180 + phase of T where |T| = 1. gain_db = OTA's outp-outn over inp-inn at 10 Hz. kn_cmfb's sense capacitors (one 50 fF unit a side) and its refresh capacitors (two units a side), which touch the outputs only on p2 (set to 1e-21 F for the p1 loading).
+kn_core, both kn_ota and kn_bias, phases held static (design review, finding 5): p1 loading: p1 = p1d = vdd, p2 = p2d = 0 (integrate); p2 loading: the other way (sample). Each kn_cmfb is replaced by its continuous equivalent: the OTA's output common mode, sensed without loading, drives cmc = vbcm + (out_cm - vcm) (an ideal error amplifier referenced to vcm and vbcm; kn_cmfb's DC level shift, at its DC gain of 1), and kn_cmfb's sense capacitors load the outputs. In the p2 loading its refresh capacitors do too. Capacitor-only nodes: with the phases static only the four summing nodes touch nothing but capacitors, gates and off switches (every other plate is switched to a source). Each gets a DC path to a level that tracks its own output, vcmi + (out - vcm) -/+ vsw/2: a DC copy of its integrating capacitor, which closes the OTA at DC (so the operating point is defined, with offset too). The path is 1 GOhm, not the design review's 1 TOhm: through 1 TOhm the leakage into each summing node (input-pair gate, off switches: about 0.2 pA) held it near 0.83 V instead of 0.60 V, and the input pair's tail at 0.14 V (ss_cold). 1 GOhm leaves about 0.2 mV and is still open where it matters: Ci's impedance is 4 kOhm at crossover (100..270 MHz), and gain_db is read at the OTA's own pins, so the path does not enter it. vsw sets the outputs' differential DC level: gain_db is the worst of vsw = 0, +0.5 V and -0.5 V (the note lines give each and the level reached). The loop is broken by a differential Tian probe at each OTA input (a 0 V source in series and a current injected on the core's side). Both loops are broken at once: in each loading the other integrator's capacitors are switched to vcm or vcmi, so the loops do not couple. T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection); pm = 180 + phase of T where |T| = 1. gain_db = OTA's outp-outn over inp-inn at 10 Hz. kn_cmfb's sense capacitors (one 50 fF unit a side) and its refresh capacitors (two units a side), which touch the outputs only on p2 (set to 1e-21 F for the p1 loading). ibias is the parameter ibias (default 20 uA, `--at ibias=18u,22u`; row ota_gain_ibias runs both ends, design review, finding 31). At vsw = -+0.5 V the deck prints each device's V_DS - V_DSAT (margin_v_xmt, margin_v_xmip, ... margin_v_xmun: tail, pair, sinks, nmos cascodes, pmos cascodes, top sources; both OTAs, both loadings), margin_min_v with a note naming the device, and each output's conductance split into its nmos stack, gds_c (gds_sink + gds_pair) / (gm_c + gmb_c), and its pmos stack, gds_q gds_u / (gm_q + gmb_q), in uS: g_stack_max_us with a note naming the largest stack and its cascode. The largest stack names the device that limits the gain at the swing's edge; the smallest margin need not (the top sources' margin is smallest, but their gds is divided by the pmos cascode's gain). Printed only, no row.
 
 ### ringdown.sp
 
@@ -50,6 +50,10 @@ kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (I
 ### settle.sp
 
 A2 through the loop's largest step: kn_core, kn_ota + kn_cmfb (switched, as transistors) as A2, kn_comparator on out2, kn_bias, kn_clkgen and kn_rstlatch, with the references from kn_refs (100 Ohm, 10 pF at each pin), the inputs from kn_indrv at rest and the clock through kn_clkdrv's buffer (benches/sources.inc); ibias is the parameter ibias (default 20 uA, `--at ibias=18u`). A1 is held: out1 from a source through 1 kOhm a side (about 1/(beta gm) of A1's closed loop), sum1 through 1 kOhm to vcmi, with a kn_cmfb on out1 for the phases' load. Reset until p2 of cycle 4. Cx samples v1 = -0.2 V in cycle 5, so cycle 6's p1 takes v2 = out2p - out2n to +0.4 V; Cx and Cd then sample v1 = 0 and v2 = +0.4 V, and cycle 7's p1 moves both plates at once: the ideal next v2 = v2 - 2 v1 - 2 v2 = -0.4 V, a -0.8 V step (design review, finding 26). Cycle 7's p1 lasts 4 T/2 (the clock source's high phase is stretched), so the value A2 settles to is read 0.2 ns before that p1 falls, 98 ns after it rose. Figures: settle_ns from p1's rise (50 %) to the last time v2 is more than 0.1 % of the step from the settled value; p1_ns, the normal p1 of cycle 6; step_v, settled less held (v2 0.1 ns before p2 falls, before the switching glitch at p1's rise); static_err_pct, settled against the infinite-gain value from the held v1 and v2 (Cx/Ci2 = Cd/Ci2 = 2), % of the step; resid_p1_pct, v2 at p1's rise + p1_ns against settled; slew_v_per_ns, the largest |dv2/dt| in that normal-width window; tau_ns = (t(0.1 %) - t(1 %))/ln 10 from the last crossings; slew_onset_v = slew_v_per_ns x tau_ns; branch_min_ua, the smaller of A2's two nmos cascode currents in the window (finding 25: no cascode cuts off); fold_vds_min_v and fold_max_v, the folding nodes' lowest (the sinks' V_DS) and highest levels; cascode_vds_min_v and pair_vsd_min_v; out_cm at the end. It writes settle.txt (p1, v1, v2, the folding nodes, the branch currents, the outputs) for reading the waveforms. 20 ps steps, 480 ns (9.6 cycles); about 1 CPU-minute a run. DC paths for cmc1 and cmc2 at t = 0 only (1 GOhm, open over the run); A2's outputs start at vcm. Step ceiling 0.1 ns: at tt, settle_ns read 12.630 ns against 12.638 ns with a 20 ps ceiling, tau_ns 1.620 against 1.624 and slew_onset_v 0.825 against 0.823 V, for 19 against 56 CPU-s a run (signoff sim of the settle bench at tt, 2026-12-22 07:50 UTC and the model bench's settle deck at 07:20 UTC).
+
+### steer.sp
+
+kn_bias and one kn_ota, DC operating points only (design review, finding 32). ibias is the parameter ibias (default 20 uA). The inputs sit at vcmi -+ vd/2 (vcmi = 0.6 V); the outputs are held at vcm = 0.9 V by sources, so that each nmos cascode's current is read alone, and cmc is tied to vbcm. At vd = 0 (balanced): sink_less_tail_ua, the smaller of each sink's current less the whole tail's, and sink_tail_ratio, the sinks' mean over the tail. At vd = +0.5 and -0.5 V (the pair fully steered either way; the off side carries under 0.01 uA): cascode_min_ua, the smaller nmos cascode current of the two steered points, which is the steered side's sink less the whole tail (the tail's current rises by 1 to 2 % as its source falls with the steered input). Row steer_cascode_current: mean - 3 sigma > 0 over 10 fixed-seed mismatch samples at ff_hot (the ratio's lowest) and ss_cold (its widest spread), with ibias at 18, 20 and 22 uA. About 1 CPU-s a run.
 
 ### switches.sp
 

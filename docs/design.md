@@ -25,11 +25,12 @@ so every Ci holds vcm - vcmi and no differential charge (finding 6). The unit is
 Fully differential folded cascode. Input pair pfet_01v8_lvt at vcmi = 0.60 V: a plain pfet
 needs 1.1 to 1.25 V of source-gate voltage and has no headroom at 1.71 V (finding 2). The
 output common mode (0.90 V) is set through cmc, the top sources' gate, by kn_cmfb; kn_bias's
-vbcm is the level of cmc at which the OTA's currents balance. Currents: tail 460 uA (44
-fingers), sinks 500 uA (50 fingers), output branches about 265 uA a side: about 1 mA from
-vdd. Each sink carries more than the whole tail (1.045 at ff_hot to 1.08 at ss_cold, by the
-operating point), so a fully steered pair still leaves each nmos cascode 20 to 35 uA and no
-cascode cuts off (design review, finding 25). Sizes from the gm/ID tables
+vbcm is the level of cmc at which the OTA's currents balance. Currents: tail 445 uA (42
+fingers), sinks 495 uA (50 fingers), output branches about 275 uA a side: about 1 mA from
+vdd. Each sink carries more than the whole tail (1.09 at ff_hot to 1.13 at ss_cold, by the
+operating point), so a fully steered pair still leaves each nmos cascode 42 to 54 uA and no
+cascode cuts off (design review, findings 25 and 32; below, "The sink-to-tail ratio under
+mismatch"). Sizes from the gm/ID tables
 (kilonotch/tables.py); every mirror ratio with kn_bias is a finger count, the vbcm replica
 excepted (below). Gain = Gm (Rn || Rp), Rn = (gm + gmb) ro of the nmos cascode times (ro pair
 || ro sink). With the branches at 265 uA instead of 82 uA, Rout would have fallen by 3: we
@@ -62,6 +63,95 @@ at ss_hot in 19.2 ns (tail 40, sinks 48 fingers; settle bench at ss_hot, 06:54 U
 nothing left for the -10 % ibias end (about 1 ns slower). The settle bench shows the margin
 in the loop's own step: the smallest branch current through the 0.8 V step is 108 to 164 uA
 at the slow corners and both ibias ends.
+
+#### Gain over the ibias tolerance (design review, finding 31)
+With ibias at 22 uA (the top of its 20 uA -+10 % tolerance) the gain at ss_hot was 59.06 dB
+at -+0.5 V differential output against 64.3 dB at rest (ota bench at ss_hot, ibias 22 uA,
+2026-12-22 16:00 UTC). The ota bench now prints each device's V_DS - V_DSAT at -+0.5 V and
+each output's conductance split into its nmos stack, gds_c (gds_sink + gds_pair) / (gm_c +
+gmb_c), and its pmos stack, gds_q gds_u / (gm_q + gmb_q). At the low output (0.65 V) the
+nmos cascode had 85 mV of margin over its 0.154 V V_DSAT, with the sink under it at 144 mV;
+its gds rose from 28 to 99 uS, and that output's nmos stack from about 1.35 to 4.03 uS, the
+largest of the four stacks (the pmos stack at the high output rose from 1.0 to 1.7 uS). The
+top sources have the smallest margin nearly everywhere (about 50 to 100 mV, L 0.5), but
+their gds is divided by the pmos cascode's gain: the smallest margin does not name the
+limit, the largest stack conductance does, and the bench prints both.
+
+Two changes mend it. The nmos cascodes go from 144 to 192 um (24 fingers of 8/1), which
+lowers their V_DSAT, and kn_bias's vbnc diode XM4 from 0.7 to 0.9 um (still L 2), which
+lowers vbnc and gives the cascode part of the sinks' headroom: at ss_hot, 22 uA, -+0.5 V the
+cascode now has 0.16 V of margin and the sink 0.08 V. vbcm's replica cascode XM8 follows
+(19.2 um, 1/10). Worst gain over the four loadings and 0, -+0.5 V (ota bench, 2026-12-22
+16:29 to 16:30 UTC), against before (16:00 to 16:05 UTC):
+
+| corner | 18 uA | 20 uA | 22 uA | before, 18 / 22 uA | least phase margin |
+|---|---|---|---|---|---|
+| tt | 63.63 | 63.53 | 63.36 | 64.60 / 63.76 | 69.98 deg |
+| ss_cold | 64.20 | 64.21 | 64.15 | 65.45 / 65.13 | 75.24 deg |
+| ss_hot | 61.61 | 61.12 | 60.47 | 61.89 / 59.06 | 75.88 deg |
+| ff_hot | 62.25 | 62.05 | 61.75 | 63.11 / 61.52 | 66.90 deg |
+
+The worst figure is 60.47 dB at ss_hot with 22 uA (row ota_gain_ibias, 60 dB at 18 and 22 uA
+at every corner). The least phase margin was 69.87 deg before (ff_hot, 18 uA). The worst
+gain fell by about 1 dB at tt and ss_cold (the sinks nearer their edge, the shorter tail of
+the next section), where there is room. What was tried on the way: XM4 alone at 1.0 um moved
+the folding nodes down by 0.1 V, the sinks went to 0.04 V of margin and the gain barely
+moved (59.83 dB); at 1.4 um the sinks went into triode (54.5 dB, phase margin 57 deg at
+ff_hot; ota bench, 16:05 UTC): the narrow diode's level is steep in its width. Cascodes of
+240 um gave 61.46 dB with the 44-finger tail (16:07 UTC), but A2 then settled in 20.15 ns at
+ss_hot with 18 uA (settle bench, 16:13 UTC): their capacitance slows it, about 0.8 ns per 50
+um here; 192 um with XM4 at 0.85 um settled in 19.59 ns (scratch copy, 16:17 UTC), with XM4
+at 0.9 um in 19.39 ns at the same gain (16:29 UTC). A cascode of 154/0.8 (the same W/L, less
+gate) gave 59.89 dB and 19.42 ns (16:26 UTC): worse on both.
+
+Settling with the changes (settle bench, 2026-12-22 16:30 to 16:32 UTC): 19.39, 18.41 and
+17.70 ns at ss_hot with 18, 20 and 22 uA; 16.59, 15.83 and 15.17 ns at ss_cold (20 ns rows;
+before, 18.83 ns at ss_hot with 18 uA, a scratch copy of the design before, 16:17 UTC). The
+smallest nmos cascode current through the step is 124.7 uA (ss_cold, 18 uA; row 25 uA). The
+margin at ss_hot with 18 uA is 0.6 ns: the gain and the settling now pull against each other
+through the cascode's width and vbnc.
+
+Power: the ota bench's supply (both OTAs and kn_bias) at tt reads 1.94, 2.15 and 2.36 mA at
+18, 20 and 22 uA, against 1.89, 2.10 and 2.31 mA before; the 0.05 mA is kn_bias's wider
+references (below). The OTA's own current is twice its sink current, whatever the tail, so
+the shorter tail saves nothing. The modulator draws 4.427 mW at tt with 20 uA (row 4.5 mW;
+4.352 mW before) and 4.837 mW with 22 uA, the top of the tolerance, which the datasheet
+states as the maximum (signoff sim of the modulator bench at tt, ibias 20u and 22u,
+2026-12-22 16:41 to 16:53 UTC; the same runs give stf_err_db -0.056 dB, v1_max 0.314 V and
+v2_max 0.361 V at both). The OTAs' current follows ibias, so power within 4.5 mW at 22 uA
+would need the whole circuit at 93 % of today's current.
+
+#### The sink-to-tail ratio under mismatch (design review, finding 32)
+Under mismatch a fully steered pair cut a cascode off: the sink-to-tail ratio is set by
+kn_bias's two small references on vbp, XM2 (the tail's, 4.6 um^2) and XM12 (the sinks', 2.3
+um^2). At gm/ID about 8.5, the kit's pfet mismatch (5.9 mV um) gives them about 2.3 and 3.3
+% of current each; the tail, the sinks and XM13 add under 0.6 %. The steer bench
+(docs/benches.md) showed it at ff_hot over 10 samples: ratio 1.042 +- 0.036, the cascode
+left 19.9 +- 13.6 uA (mean - 3 sigma -20.9 uA), and at ss_cold 1.071 +- 0.045, -23.9 uA
+(signoff sim of steer, 2026-12-22 16:09 UTC, with the references as before). Mended in two
+steps:
+
+- XM2 and XM12 at four tail fingers each (18.3/0.5, nf 4), with XM1 at twice XMR (40 uA into
+  vbp) and the vbn branch at four sink fingers (XM13 32/6, XM13C 32/1, XM12C 28.8/0.5): the
+  same finger geometry as the OTA's tail and sinks, twice and four times the area. Over 10
+  samples at ff_hot the ratio's sigma fell from 0.036 to 0.019 (16:11 UTC).
+- The tail from 44 to 42 fingers (and vbcm's replica XM9 to 2.1 tail fingers), which raises
+  the ratio by 4.8 % without current: 1.09 nominal at ff_hot and 1.13 at ss_cold (steer
+  bench at each corner, 16:30 UTC). Larger references at L 2 (same W/L) were tried first:
+  the tail's current rose 1.66 times at tt and moved by -14 to +14 % about that between
+  corners against the L 0.5 tail (the short channel's difference; steer bench at each
+  corner, 16:10 UTC), so the references keep the tail's L.
+
+Over 10 fixed-seed samples (signoff sim of steer, 2026-12-22 16:32 UTC), the smaller nmos
+cascode current of a fully steered pair, mean -+ sigma (mean - 3 sigma): at ff_hot 34.6 +-
+8.4 uA (9.35) with 18 uA, 39.8 +- 9.0 (12.7) with 20 uA, 45.2 +- 9.6 (16.4) with 22 uA; at
+ss_cold 39.9 +- 10.0 (9.91), 46.1 +- 10.7 (14.1), 52.4 +- 11.3 (18.5). The ratio: 1.084 +-
+0.020 to 1.093 +- 0.019 at ff_hot, 1.121 +- 0.026 to 1.131 +- 0.024 at ss_cold. At tt and
+ss_hot (20 uA; 16:12 UTC, with the cascodes at 240 um and XM4 at 0.85 um, which do not set
+the ratio) the mean - 3 sigma was 14.1 and 24.1 uA. Row steer_cascode_current: mean - 3
+sigma > 0 at ff_hot and ss_cold, 18, 20 and 22 uA. The four-finger vbn branch also charges
+vbn's 55 pF about four times faster at power-up (design review, finding 33), not measured
+here.
 
 ### A2 through the loop's largest step (settle bench)
 benches/settle.sp drives Cx and Cd together: v2 from +0.40 to -0.40 V with v1 = 0
@@ -139,15 +229,20 @@ reset.
 Every branch mirrors the 20 uA bench current: no self-biased loop, so no start-up. Order of
 dependence ibias -> vbpc, vbp -> vbnc -> vbn -> vbcm. Mirrors that set OTA currents are
 wide-swing cascoded so that each reference device sees the V_DS of the OTA device it copies,
-with the OTA's finger widths (one 8/6 sink finger and one 8/1 cascode finger for vbn). vbpc
-puts the OTA's pmos cascode sources about 0.25 V under vdd; vbnc puts the folding nodes at
-0.30 (ss_cold) to 0.40 V (ss_hot). vbcm copies one OTA output branch at 1/10: 5 sink fingers
-less 2.2 tail fingers leave 1/10 of the top source (two fingers of its length), wide-swing
-connected; the 2.2 tail fingers and the replica's cascode fingers are not the OTA's finger
-widths, a few percent of the replica's current, which the CMFB takes up. Left: the OTA tail's
-V_SD differs from this mirror's, so the tail runs about 6 % over its 440 uA of fingers and
-the output common mode sits a few mV high (ota bench 0.903 to 0.907 V). About 100 uA from vdd
-at tt, 120 uA with ibias.
+with the OTA's finger widths: vbp's reference is four tail fingers at 40 uA (XM1 twice XMR),
+vbn's four 8/6 sink fingers and four 8/1 cascode fingers at 40 uA, for the sink-to-tail
+ratio's mismatch (kn_ota, "The sink-to-tail ratio under mismatch"). vbpc puts the OTA's pmos
+cascode sources about 0.25 V under vdd; vbnc (XM4, 0.9/2) puts the folding nodes at about
+0.25 (ss_cold) to 0.32 V (ss_hot), which shares the low output's headroom between the sinks
+and the cascodes (kn_ota, "Gain over the ibias tolerance"). vbcm copies one OTA output branch
+at 1/10: 5 sink fingers less 2.1 tail fingers leave 1/10 of the top source (two fingers of
+its length), wide-swing connected; the 2.1 tail fingers and the replica's cascode fingers
+are not the OTA's finger widths, a few percent of the replica's current, which the CMFB
+takes up. Left: the OTA tail's
+V_SD differs from this mirror's, so the tail runs about 6 % over its 420 uA of fingers and
+the output common mode sits a few mV high (ota bench 0.902 to 0.906 V, 2026-12-22 16:29 UTC).
+About 150 uA from vdd at tt, 170 uA with ibias (the ota bench's supply rose from 2.10 to 2.15
+mA with the four-finger references).
 
 ### kn_comparator
 StrongARM latch and a NOR SR latch. It evaluates while the strobe is high and precharges
