@@ -97,7 +97,7 @@ gain fell by about 1 dB at tt and ss_cold (the sinks nearer their edge, the shor
 the next section), where there is room, and so did the gain at rest (64.63 to 63.58 dB at
 ss_hot, 20 uA), which the ring-down sees: its notch error at ss_hot now reads -0.218 % and
 its radius 0.99725 (signoff sim of the ringdown bench at ss_hot, nominal, 2026-12-22 17:06
-to 17:09 UTC), against -0.179 % and 0.9986 in CI's run of the design before (rows -+1 % and
+to 17:09 UTC), against -0.179 % and 0.9986 before (make budget's ring-down comparison; rows -+1 % and
 0.990 to 1.005). What was tried on the way: XM4 alone at 1.0 um moved
 the folding nodes down by 0.1 V, the sinks went to 0.04 V of margin and the gain barely
 moved (59.83 dB); at 1.4 um the sinks went into triode (54.5 dB, phase margin 57 deg at
