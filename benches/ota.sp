@@ -1,7 +1,8 @@
 kilonotch ota: gain and phase margin of A1 and A2 in their switched-capacitor loadings
 .include ../circuit/kn_core.spice
 Vdd vdd 0 {vdd}
-Iib vdd ibias 20u
+.param ibias=20u
+Iib vdd ibias {ibias}
 Vcm vcm 0 0.9
 Vcmi vcmi 0 0.6
 * inputs and DAC plates at vcm; the DAC plate through 1 kOhm, its switch's Ron
@@ -21,8 +22,6 @@ Bp2d p2d 0 v = v(vdd)*(1-v(sel))
 Bp2db p2db 0 v = v(vdd)*v(sel)
 Vrst rst 0 0
 Vrstb rstb 0 {vdd}
-* the reset latch holds while p2 is low: start it at reset off
-.nodeset v(xcore.lm)=0
 Xbias ibias vbp vbpc vbnc vbn vbcm vdd 0 kn_bias
 Xcore vinp vinn dacp dacn vcm vcmi sum1p sum1n out1p out1n sum2p sum2n out2p out2n rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 kn_core
@@ -66,6 +65,10 @@ Bf2n f2n 0 v = v(vcmi) + v(out2n) - v(vcm) + v(sw)/2
 set num_threads=1
 let worst1 = 1000
 let worst2 = 1000
+let mmin = 1000
+set mdev = none
+let gmax = 0
+set gdev = none
 foreach sv 1 0
   alter vsel dc = $sv
   if $sv = 1
@@ -104,6 +107,77 @@ foreach sv 1 0
     let ga1 = mean(a1)
     let ga2 = mean(a2)
     echo "note: $ph, vsw $s V: A1 $&ga1 dB, A2 $&ga2 dB"
+* each device's V_DS - V_DSAT at the swing's edges
+    if abs($s) > 0.1
+      foreach a xa1 xa2
+        let vm = abs(@m.{$a}.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$a}.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+        echo "margin_v_xmt = $&vm"
+        echo "note: $ph, vsw $s V: {$a}.xmt V_DS - V_DSAT $&vm V"
+        if vm < mmin
+          let mmin = vm
+          set mdev = "{$a}.xmt ($ph, vsw $s V)"
+        end
+        foreach x p n
+          let vm = abs(@m.{$a}.xmi{$x}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$a}.xmi{$x}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+          echo "margin_v_xmi{$x} = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.xmi{$x} V_DS - V_DSAT $&vm V"
+          if vm < mmin
+            let mmin = vm
+            set mdev = "{$a}.xmi{$x} ($ph, vsw $s V)"
+          end
+        end
+        foreach x p n
+          let vm = abs(@m.{$a}.xms{$x}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$a}.xms{$x}.msky130_fd_pr__nfet_01v8[vdsat])
+          echo "margin_v_xms{$x} = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.xms{$x} V_DS - V_DSAT $&vm V"
+          if vm < mmin
+            let mmin = vm
+            set mdev = "{$a}.xms{$x} ($ph, vsw $s V)"
+          end
+        end
+        foreach x p n
+          let vm = abs(@m.{$a}.xmc{$x}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$a}.xmc{$x}.msky130_fd_pr__nfet_01v8[vdsat])
+          echo "margin_v_xmc{$x} = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.xmc{$x} V_DS - V_DSAT $&vm V"
+          if vm < mmin
+            let mmin = vm
+            set mdev = "{$a}.xmc{$x} ($ph, vsw $s V)"
+          end
+        end
+        foreach x p n
+          let vm = abs(@m.{$a}.xmq{$x}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$a}.xmq{$x}.msky130_fd_pr__pfet_01v8[vdsat])
+          echo "margin_v_xmq{$x} = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.xmq{$x} V_DS - V_DSAT $&vm V"
+          if vm < mmin
+            let mmin = vm
+            set mdev = "{$a}.xmq{$x} ($ph, vsw $s V)"
+          end
+        end
+        foreach x p n
+          let vm = abs(@m.{$a}.xmu{$x}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$a}.xmu{$x}.msky130_fd_pr__pfet_01v8[vdsat])
+          echo "margin_v_xmu{$x} = $&vm"
+          echo "note: $ph, vsw $s V: {$a}.xmu{$x} V_DS - V_DSAT $&vm V"
+          if vm < mmin
+            let mmin = vm
+            set mdev = "{$a}.xmu{$x} ($ph, vsw $s V)"
+          end
+        end
+* each output's conductance, nmos stack and pmos stack, uS
+        foreach x p n
+          let gn = 1e6*@m.{$a}.xmc{$x}.msky130_fd_pr__nfet_01v8[gds]*(@m.{$a}.xms{$x}.msky130_fd_pr__nfet_01v8[gds]+@m.{$a}.xmi{$x}.msky130_fd_pr__pfet_01v8_lvt[gds])/(@m.{$a}.xmc{$x}.msky130_fd_pr__nfet_01v8[gm]+abs(@m.{$a}.xmc{$x}.msky130_fd_pr__nfet_01v8[gmbs]))
+          let gp = 1e6*@m.{$a}.xmq{$x}.msky130_fd_pr__pfet_01v8[gds]*@m.{$a}.xmu{$x}.msky130_fd_pr__pfet_01v8[gds]/(@m.{$a}.xmq{$x}.msky130_fd_pr__pfet_01v8[gm]+abs(@m.{$a}.xmq{$x}.msky130_fd_pr__pfet_01v8[gmbs]))
+          echo "note: $ph, vsw $s V: {$a} output of xmc{$x}: nmos stack $&gn uS, pmos stack $&gp uS"
+          if gn > gmax
+            let gmax = gn
+            set gdev = "{$a}.xmc{$x}, nmos cascode over xms{$x} and xmi{$x} ($ph, vsw $s V)"
+          end
+          if gp > gmax
+            let gmax = gp
+            set gdev = "{$a}.xmq{$x}, pmos cascode over xmu{$x} ($ph, vsw $s V)"
+          end
+        end
+      end
+    end
     if ga1 < g1
       let g1 = ga1
     end
@@ -187,5 +261,9 @@ foreach sv 1 0
   alter @iz2p[acmag] = 0
   alter @iz2n[acmag] = 0
 end
+echo "margin_min_v = $&mmin"
+echo "note: smallest V_DS - V_DSAT at +-0.5 V output: $mdev"
+echo "g_stack_max_us = $&gmax"
+echo "note: largest output stack conductance at +-0.5 V output: $gdev"
 .endc
 .end
