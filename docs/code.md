@@ -226,8 +226,8 @@ across fs/4 +- 100 kHz and 16 phases each):
 |v2| <= 0.25 (1 + A) V holds exactly (kilonotch/loop.py shows why), so the
 architecture's |v2| <= 0.50 V holds up to 0 dBFS. Its |v1| <= 0.38 V holds
 only up to about -3 dBFS: at 0 dBFS the loop reaches 0.43 V. That figure is
-recorded here as an expected failure of the architecture's bound (and
-reported to the lead), not loosened.
+recorded here as an expected failure of the architecture's bound (listed in
+signoff/pending as loop_v1_bound), not loosened.
 
 ### tests/test_measure.py
 

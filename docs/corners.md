@@ -22,7 +22,7 @@ rows' own `at` and `corners` dropped). Outside CI.
 | ff_cold_highc | ff | 1.89 V | -40 C | high | fast devices, high passives, cold |
 | ff_hot_highc | ff | 1.89 V | 85 C | high | fast devices, high passives, hot |
 
-The issue's "ss, -40 C, 1.71 V" is the sign-off's own ss_cold corner; it is not run again.
+The slow and cold crossing (ss, -40 C, 1.71 V) is the sign-off's own ss_cold corner; it is not run again.
 
 Run: `make crossings`, 2026-12-22 08:21 to 08:24 UTC (1091 CPU-s, 159 s on 8 cores), on the
 circuits of the design review's repairs: the OTA whose sinks carry more than its tail, the

@@ -2,7 +2,7 @@
 
 Each finding of the design review of the plan (the design review, its table of
 findings) with the test or run that shows its fix, the cases of the second review of the
-plan (tracker issue 4), and the findings of the review of the first landing and of the
+plan (control timing), and the findings of the review of the first landing and of the
 drawn-core plan (11 to 17). A figure names the run that made it; "CI" means
 `signoff run signoff/kilonotch.toml` as `.ci/run` runs it, whose report is
 build/signoff/kilonotch/report.json.
@@ -28,7 +28,7 @@ but |v1| reaches 0.430 V at 0 dBFS and 0.377 V at -3 dBFS: the v1 bound holds to
 -3 dBFS only. The test stays in as an expected failure (tests/test_loop.py), listed in
 signoff/pending; at the modulator's -6 dBFS the loop gives 0.340 V.
 
-## Second review of the plan (tracker issue 4)
+## Second review of the plan (control timing)
 
 | # | case | outcome | what was done | test or run |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ signoff/pending; at the modulator's -6 dBFS the loop gives 0.340 V.
 | 12 | Stale comments | kn_comparator's first line names the NOR SR latch it has; kn_dac's unused port qb dropped (kn_modulator, benches/dac.sp follow) | reading the netlists; the dac bench's rows at every corner | shown |
 | 13 | Three commands to set up, not two | the Makefile's rule for build/pydeps (pip into the clone, from requirements.txt) is a prerequisite of `make typ`, `make test` and every target that runs Python | `make typ` on a clean clone with an empty HOME (2026-12-22 00:40 UTC: pip install, netlist, kn_ctrl, layout, then the modulator at tt, exit 0 in 821 s); `make test` the same way, as .ci/run runs it alone (README, results) | shown |
 
-A2's settling at ss_hot (the issue's item 1c), with the clock generator of the first landing's
+A2's settling at ss_hot (the drawn-core plan's settling check), with the clock generator of the first landing's
 second attempt and the 72 fF unit: 14.50 ns at ss_hot and 12.99 ns at ss_cold (signoff sim of
 the settle bench, 2026-12-21 22:37 UTC, schematic core), against the architecture's 15 ns
 budget at both; the row's 20 ns at ss_cold is judged by the sign-off.
@@ -76,3 +76,37 @@ it is to come with its part.
 
 | # | finding | fix as built | test or run that shows it | status |
 |---|---|---|---|---|
+| 24 | The second-order loop locks below about -35 dBFS, and offsets widen it | The model's level sweep draws each OTA's and the comparator's offset from one fixed-seed mismatch draw at the corner; the cure is the fourth-order version, not built yet | The model bench's SNDR at -40 and -60 dBFS at every corner (docs/model.md, Low input levels); signoff/pending: low_level_lock | listed; fourth order open |
+| 25 | kn_ota's sinks carry less than its tail | Sinks 50 fingers (about 495 uA) against a 42-finger tail (about 445 uA at tt), a ratio of 1.09 to 1.13 over the corners | The settle bench's smallest nmos cascode current through the loop's largest step, row cascode_current_in_step (>= 25 uA); the steer bench's fully steered pair (finding 32) | shown; ratio under the 1.2 asked (signoff/pending: ota_sink_ratio) |
+| 26 | The settle bench's step is smaller than the loop's | The settle bench gives A2 the loop's largest step (Cd's plates move by 0.4 V while Cx sampled v1 = 0: 0.8 V in v2) against the settled value; the model slews above an onset (finding 34) | Rows settling (ss_cold), settling_ss_hot and settling_ibias (both slow corners, 18 and 22 uA) | shown |
+| 27 | The common-mode loop's stability is never shown | benches/cmloop.sp breaks each OTA's common-mode loop at cmc through kn_cmfb's own capacitors, switches held in p1 and in p2, with the core's loading | Rows cm_phase_margin (>= 60 deg) and cm_loop_sign (the loop's phase at 100 kHz within 90 deg of 0, so an inverted loop fails) at every corner | shown |
+| 28 | ibias has no tolerance | The datasheet states 18 to 22 uA; the clock and settling rows run at both ends | Rows nonoverlap_*_ibias, phase_delay_*_ibias, settling_ibias, ota_gain_ibias (finding 31) and steer_cascode_current (finding 32) | shown |
+| 29 | The DAC row is measured with ideal references | benches/dac_refs.sp drives Cb0 through the datasheet's references (100 Ohm, 10 pF a pin) | Rows dac_ref_error (plate error at the end of p1, <= 0.1 %) and dac_ref_settling (plate within 0.1 % for the rest of p1, <= 5 ns); the ideal-reference row dac_settling kept | shown |
+| 30 | Python packages are not pinned | requirements.txt gives exact versions | CI's install log (make deps) | shown |
+
+## Review of the review's repairs
+
+| # | finding | fix as built | test or run that shows it | status |
+|---|---|---|---|---|
+| 31 | The stated ibias tolerance breaks the gain and power rows | The ota bench prints each device's V_DS - V_DSAT and each output's stack conductance at -+0.5 V: the nmos cascode at the low output limited it (85 mV of margin, ss_hot, 22 uA). Cascodes 144 to 192 um, kn_bias's vbnc diode 0.7 to 0.9 um wide | Row ota_gain_ibias (>= 60 dB at 18 and 22 uA, every corner): 60.47 dB at ss_hot and 22 uA (signoff sim of the ota bench, 2026-12-22 16:29 UTC); power 4.43 mW at tt and 20 uA (row power), 4.84 mW at 22 uA, stated in the datasheet as the maximum (modulator bench at tt, 16:41 to 16:53 UTC) | shown; power at 22 uA stated (signoff/pending: power_ibias_max) |
+| 32 | Under mismatch a fully steered pair cuts a cascode off again | kn_bias's vbp and vbn references at four fingers (40 uA each) and the tail at 42 fingers | benches/steer.sp, row steer_cascode_current: 10 fixed-seed samples at ff_hot and ss_cold, 18 to 22 uA, mean - 3 sigma of the fully steered pair's smaller cascode current > 0 (9.35 uA or more, 16:32 UTC) | shown |
+| 33 | vbn takes microseconds to come up, and nothing shows it | kn_startup: a copy of kn_bias's vbn branch joined to vbn in reset only, no current out of reset | benches/powerup.sp from a ramped supply with uic, row powerup_time (<= 2 us at tt and ss_cold; 6.7 us without kn_startup), powerup_final; benches/startup.sp, rows startup_off_current and startup_level | shown; the level reset leaves under mismatch is not (signoff/pending: startup_level_mismatch) |
+| 34 | The model's slewing onset is the step itself | The onset from A2's own pair in the settle run (the step at which its small-signal steered current reaches half the tail), A1's by the ratio of the feedback factors | The settle bench at the full and the half step: the onset moves 0.5 to 4.7 % (docs/model.md, Slewing onset; signoff sim at four corners, 16:07 to 16:12 UTC) | shown |
+| 35 | The documents describe the OTA before its repair | README's results and docs/datasheet.md come from the CI run they name; the datasheet labels each row by what its bench simulates (extracted core, schematic, model); the settle bench's wording says what it drives | Reading README and the datasheet against that run's values.csv | shown |
+
+Minor points of the same review: the common-mode loop's sign has its row (cm_loop_sign); the
+plate's settling time under the real references has its row (dac_ref_settling); the
+`.nodeset v(xcore.lm)` lines are gone from the ota and cmloop decks.
+
+## Review of the fourth order's budgets
+
+Findings 36 to 39 are about the fourth-order version, not built yet; finding 40's second-order
+part is built.
+
+| # | finding | fix | test or run that shows it | status |
+|---|---|---|---|---|
+| 36 | At the planned sizes the fourth order's dynamic range is about 52.3 dB, not 54 | Resonator A at about 1.6 times the planned capacitance and OTA current, from make budget's fourth-order table | make budget's fourth-order table; the model's sweep at every corner | open: not built |
+| 37 | Four of today's OTAs already take 8 mW | Three OTA sizes from one netlist by a width parameter; B's scale from the power left after A | The fourth order's power row; B's settling at both slow corners and ibias ends | open: not built |
+| 38 | The no-dead-band rows ask for a floor the targets do not give | The rows test for lock: SNDR within 3 dB of the input level less the corner's noise estimate at -40 and -50 dBFS | The fourth order's model bench at every corner | open: not built |
+| 39 | Shared clock generator and bias push the second order past its rows | kn_clkgen unchanged; B's phase buffers in a leaf of their own; vbn's power-up mended without static current (kn_startup, finding 33) | The second order's power (4.43 mW at tt) and clock rows after the repairs; the fourth order's non-overlap rows | second order shown; fourth order open |
+| 40 | CI time reaches about 286 CPU-minutes | Second order: the ring-down shortened from 80 cycles, the modulator's lead-in from 32 to 16 cycles, the planted Cd and vbnc slips caught on tt rows (notch_error_tt, sndr_peak_tt), the new benches short | CI's own log (user + sys) and docs/benches.md's CPU table | second order shown; fourth order open |
