@@ -1,5 +1,5 @@
 .subckt kn_startup rst rstb vbp vbpc vbnc vbn vdd vss
-* vbn branch x9, own diode bx
+* nine fingers of the vbn branch, own diode bx
 XB12 b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=41.139 l=0.5 nf=9 ad=11.930 as=11.930 pd=82.858 ps=82.858
 XB12C b1 vbpc b2 vdd sky130_fd_pr__pfet_01v8 w=64.8 l=0.5 nf=9 ad=18.792 as=18.792 pd=130.18 ps=130.18
 XB13C bx vbnc b3 vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=9 ad=20.88 as=20.88 pd=144.58 ps=144.58

@@ -99,13 +99,13 @@ dout      0 until R2, then on every rising edge the decision of the p1 just ende
 
 Power-up: bring vdd up in 1 us or less with ibias following it, run clk, and hold rst_n low
 until at least 1 us after vdd is within 1.71 to 1.89 V. kn_bias has no self-biased loop, but
-its vbn reference drives about 55 pF of OTA sink gates from a 10 uA branch; kn_startup adds
-a copy of that branch nine times over while reset is held (0.16 mW in reset only, off
+its vbn reference drives about 55 pF of OTA sink gates from a 40 uA branch; kn_startup adds
+nine fingers of that branch while reset is held (0.16 mW in reset only, off
 otherwise). Both OTAs' sink currents are then within 1 % and their output common modes within
 10 mV of their final values 2 us after vdd starts to rise (row powerup_time, tt and ss_cold).
 Under mismatch the level that reset leaves on vbn can differ from kn_bias's own by several
-per cent (row startup_level_mismatch, pending); the sinks then settle to 1 % within about
-1 to 1.5 us after reset ends, during the first conversions' lead-in. The clock generator runs from
+per cent (row startup_level_mismatch, pending); the sinks then settle to 1 % with kn_bias's
+own time constant after reset ends, during the first conversions' lead-in. The clock generator runs from
 ibias.
 
 ## Area and deliverables

@@ -253,14 +253,14 @@ mA with the four-finger references).
 
 ### kn_startup (vbn's power-up)
 The L 6 sinks of both OTAs put about 55 pF of gate on vbn, which kn_bias's vbn branch
-charges with 10 uA; the branch's diode then settles it with C/gm, about 0.4 us (design review,
+charged with 10 uA (40 uA since its references went to four fingers for finding 32); the branch's diode then settles it with C/gm, about 0.4 us (design review,
 finding 33). Before kn_startup the sinks came within 1 % of their final current 6.70 us after
 the supply began to rise at tt and 6.55 us at ss_cold, and reset (released at 2.425 us) ended
 with them at 4 % of it (signoff sim of the power-up bench without kn_startup, 240 cycles,
 2026-12-22 16:12 to 16:15 UTC).
 
-kn_startup is kn_bias's vbn branch nine times over (the same fingers, nf = 9) into a diode of
-its own, bx. In reset XBL feeds the copy and XBS joins bx to vbn: about 100 uA on vbn, which
+kn_startup is nine fingers of kn_bias's vbn branch (the same fingers, nf = 9, against the
+branch's four since finding 32) into a diode of its own, bx. In reset XBL feeds the copy and XBS joins bx to vbn: about 100 uA on vbn, which
 slews 55 pF in about 0.4 us and settles with a tenth of the branch's time constant. Out of
 reset XBL and XBS open and XBD grounds bx, so the copy carries no current; in normal
 operation kn_startup draws 0.13 nA at tt and 29 nA at ff_hot (startup_off_ua, signoff sim of
@@ -285,10 +285,15 @@ nodes at 0.07 V (0.34 V in operation); as they rise in the first 100 ns they lif
 (about 7 % more sink current) at 2 us; with it, vbn is back within 0.3 mV by 500 ns (the same
 deck with vbn saved, 2 us, 16:42 UTC).
 
+With kn_bias's references at four fingers (finding 32; the branch at 40 uA): powerup_us
+1.647 us at tt and 1.697 us at ss_cold (signoff sim of the power-up bench, 2026-12-22 17:15 to
+17:22 UTC), and the level under mismatch sigma 1.55 %, mean -+ 3 sigma -4.36 .. +4.94 %
+(startup bench at tt, 10 samples, 17:15 UTC).
+
 Left: in reset vbn sits at the level of the copy and kn_bias's branch together, weighted
-nine to one, while out of reset it returns to kn_bias's own, which differs by that branch's
-mismatch: sigma 3.6 % of sink current (startup bench at tt, 10 fixed-seed samples, 16:23
-UTC), mostly XM12 (a 2.3 um^2 pfet). The difference then settles with kn_bias's own time
+nine to four, while out of reset it returns to kn_bias's own, which differs by that branch's
+mismatch: sigma 3.6 % of sink current with one-finger references (startup bench at tt, 10
+fixed-seed samples, 16:23 UTC), mostly XM12 (then a 2.3 um^2 pfet), 1.55 % with four. The difference then settles with kn_bias's own time
 constant, 0.4 to 0.6 us: over 4 mismatch samples of the power-up bench at tt, powerup_us
 read 1.80 to 3.42 us (16:20 to 16:22 UTC). The copy's weight does not help (four times:
 sigma 3.4 %, nineteen times: 3.7 %). Larger mirror devices in kn_bias's vbn branch shrink it;

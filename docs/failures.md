@@ -270,7 +270,7 @@ vbn branch: the sinks came within 1 % of their final current 6.70 us after the s
 to rise at tt (6.55 us at ss_cold), and reset ended with them 4 % low (signoff sim of the
 power-up bench without a start-up path, 2026-12-22 16:12 to 16:15 UTC). Every other deck
 starts from the operating point, so none showed it (design review, finding 33). Fix:
-kn_startup, a nine-fold copy of the vbn branch joined to vbn in reset only: 1.75 us at tt.
+kn_startup, nine fingers of the vbn branch joined to vbn in reset only: 1.75 us at tt.
 
 ## Two switches onto vbn opened out of step (kn_startup)
 Cause: in the first cut the copy's feed and its diode each had their own switch onto vbn; as
