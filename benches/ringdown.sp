@@ -24,7 +24,7 @@ Xctrl clk rst_n ringdown dout rst_int loop_en kick bit ctrl_cosim
 .options klu
 .control
 set num_threads=1
-tran 2n 3.4u
+tran 2n 2.8u
 let v1 = v(xmod.out1p) - v(xmod.out1n)
 let v2 = v(xmod.out2p) - v(xmod.out2n)
 let cm1 = (v(xmod.sum1p) + v(xmod.sum1n))/2

@@ -49,7 +49,7 @@ Power-up (design review, finding 33): every other deck starts from the operating
 
 ### ringdown.sp
 
-kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 1: reset for 8 cycles, then loop_en = 0 and one kick 8 cycles after reset is released. 68 cycles in all (design review, findings 9 and 40): the kick comes in cycle 16 and the fit runs from cycle 20 to 67. The 80 cycles run before were cut to 68 once the 80-cycle records of every corner and of the 10 samples at tt, refitted on their first 68 cycles, gave the notch within 0.0030 % of fs/4 of the 80-cycle figure (tt; 0.0016 % or less elsewhere), the radius within 0.00008 and the samples' mean -+ 3 sigma within 0.0035 % (signoff sim of the ringdown bench, 2026-12-22 16:02 to 16:17 UTC). The 56 cycles the design review plans moved the notch by 0.0076 % at tt: after reset the summing nodes' common mode settles over about 60 cycles at tt and the ring's notch drifts with it (signoff/pending: ringdown_length). The post script (benches/ringdown_post.py) samples v2 = out2p - out2n once a cycle at the end of p1, fits from the kick + 4 cycles on (finding 6), and prints notch_err_pct and pole_radius, and the kick's charge against Cb0 x (vrefp - vrefn) as kick_ratio (finding 4). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC).
+kn_modulator (every block as transistors) with kn_ctrl acting through d_cosim (Icarus), ringdown = 1: reset for 8 cycles, then loop_en = 0 and one kick 8 cycles after reset is released. 56 cycles in all (design review, findings 9 and 40): the kick comes in cycle 16 and the fit runs from cycle 20 to 55. The 80 cycles run before were cut to 56 once the 80-cycle records of every corner and of the 10 samples at tt, refitted on their first 56 cycles, gave the notch within 0.0034 % of fs/4 of the 80-cycle figure (ss_cold; 0.0021 % or less elsewhere), the radius within 0.00006 and the samples' mean -+ 3 sigma within 0.0008 % (signoff sim of the ringdown bench at 80 cycles, every corner and 10 samples, 2026-12-22 17:15 to 17:30 UTC; 3040 CPU-s for the 14 runs). Before kn_startup the same test failed (0.0076 % at tt, 16:02 to 16:17 UTC): the deck's bias was still settling after reset and the ring's notch drifted with it (docs/failures.md). The post script (benches/ringdown_post.py) samples v2 = out2p - out2n once a cycle at the end of p1, fits from the kick + 4 cycles on (finding 6), and prints notch_err_pct and pole_radius, and the kick's charge against Cb0 x (vrefp - vrefn) as kick_ratio (finding 4). rst_n falls at 2 ns (an event the logic model sees, two ticks of its 1 ns precision after start) and is released at 10 ns, clk high. KLU and a 0.5 ns step ceiling: 20 cycles of the ring-down at tt took 127 CPU-s against 188 with the sparse solver and a 0.1 ns ceiling (docs/failures.md); edges still set their own steps. The ceiling is now 2 ns: at tt the ring-down's notch read -0.1823 % against -0.1824 % at 0.5 ns, and the 10 mismatch samples' mean -+ 3 sigma -0.2330 .. -0.1367 % against -0.2330 .. -0.1370 % (signoff sim of the ringdown bench, 2026-12-22 03:14 UTC), for 196 CPU-s against 215 (plain ngspice on the same deck, 03:20 UTC).
 
 ### settle.sp
 

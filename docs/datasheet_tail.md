@@ -3,7 +3,7 @@
 - Only kn_core is drawn. The OTAs, CMFB, bias, comparator, DAC, clock generator and reset
   latch are simulated as schematics, with estimated wiring loads where their benches say
   so; no top-level layout, no routing between blocks, no extraction of it.
-- The whole circuit runs 68 (ring-down), 162 (overload, tt only) and 272 (conversion)
+- The whole circuit runs 56 (ring-down), 162 (overload, tt only) and 272 (conversion)
   cycles in transistors. Every figure from longer records (peak SNDR, SNDR against level,
   IM3, the spectra, overload and mode changes at every corner) is the behavioural model's,
   whose parameters come from block simulations at the same corner; it agrees with the

@@ -255,14 +255,16 @@ Cause: the model scaled A1's slewing onset by 2 from A2's, but with the summing 
 parasitics counted A1's feedback factor in p1 is 1.64 times A2's at tt. Fix: A1's onset is
 A2's times the ratio of the model's own p1 feedback factors.
 
-## A shorter ring-down moved the notch (benches/ringdown.sp)
+## A shorter ring-down moved the notch (benches/ringdown.sp, kn_bias)
 Cause: after reset the summing nodes' common mode settles over about 60 cycles at tt (0.587
 to 0.596 V; at ff_hot at once), and the ring's notch drifts with it (16-cycle windows from
 -0.243 % of fs/4 just after the kick to -0.2125 % at the end), so the 56-cycle record the
 design review planned read 0.0076 % lower than 80 cycles at tt (signoff sim of the ringdown
-bench, 80-cycle records refitted, 2026-12-22 16:02 to 16:17 UTC). Fix: 68 cycles, within
-0.0035 %; the common mode's settling after reset is not mended (signoff/pending:
-ringdown_length).
+bench, 80-cycle records refitted, 2026-12-22 16:02 to 16:17 UTC). The drift was vbn's: the
+deck's operating point has A1's folding nodes low, and as they rise they lift vbn through the
+sinks' gate-drain capacitance, which kn_bias's 10 uA branch then took microseconds to pull
+back. Fix: kn_startup holds vbn in reset and kn_bias's branch runs at 40 uA; with both, 56
+cycles read within 0.0034 % of 80 (17:15 to 17:30 UTC), and the ring-down is 56 cycles.
 
 ## vbn took 6.7 us to come up (kn_bias)
 Cause: the L 6 sinks of both OTAs put about 55 pF of gate on vbn, charged by kn_bias's 10 uA
