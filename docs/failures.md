@@ -287,3 +287,21 @@ at ss -40 C; the copy's feed collapsed and reset left the sinks 11 % low (848 ag
 power-up bench at ss_cold, 16:10 UTC). Fix: lvt switches. The joining switch, 4 um wide,
 then set the end of the settling with vbn's 55 pF (1.95 us at ss_cold, 16:11 UTC); at 16 um
 it reads 1.80 us (16:17 UTC).
+
+## Gain under 60 dB at the swing's edge with 22 uA (kn_ota)
+Cause: at ss_hot with ibias 22 uA the nmos cascode at the low output kept only 85 mV of
+V_DS - V_DSAT at -0.5 V, its gds rose from 28 to 99 uS and the gain fell to 59.06 dB (ota
+bench, 2026-12-22 16:00 UTC; design review, finding 31). The top sources had the smallest
+margin but do not set the gain, since the pmos cascode divides their gds. Fix: cascodes 144
+to 192 um and kn_bias's vbnc diode 0.7 to 0.9 um wide: 60.47 dB (16:29 UTC). On the way,
+the vbnc diode alone at 1.0 um dropped the folding nodes by 0.1 V (59.83 dB) and at 1.4 um
+put the sinks in triode (54.5 dB, 57 deg at ff_hot); cascodes of 240 um settled A2 in 20.15
+ns at ss_hot with 18 uA.
+
+## The sink-to-tail ratio under mismatch (kn_bias)
+Cause: two single small pfets on vbp set the tail's and the sinks' references, so the ratio
+read 1.042 +- 0.036 over 10 samples at ff_hot and a fully steered pair cut a cascode off at
+mean - 3 sigma (-20.9 uA; steer bench, 16:09 UTC; design review, finding 32). References at
+L 2 moved the tail by -+14 % over the corners against the L 0.5 tail, and four-finger
+references alone left -6.8 uA. Fix: four-finger references at 40 uA and the tail at 42
+fingers (ratio 1.09 to 1.13): 9.35 uA or more at mean - 3 sigma (16:32 UTC).

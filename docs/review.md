@@ -109,4 +109,4 @@ part is built.
 | 37 | Four of today's OTAs already take 8 mW | Three OTA sizes from one netlist by a width parameter; B's scale from the power left after A | The fourth order's power row; B's settling at both slow corners and ibias ends | open: not built |
 | 38 | The no-dead-band rows ask for a floor the targets do not give | The rows test for lock: SNDR within 3 dB of the input level less the corner's noise estimate at -40 and -50 dBFS | The fourth order's model bench at every corner | open: not built |
 | 39 | Shared clock generator and bias push the second order past its rows | kn_clkgen unchanged; B's phase buffers in a leaf of their own; vbn's power-up mended without static current (kn_startup, finding 33) | The second order's power (4.43 mW at tt) and clock rows after the repairs; the fourth order's non-overlap rows | second order shown; fourth order open |
-| 40 | CI time reaches about 286 CPU-minutes | Second order: the ring-down shortened from 80 cycles, the modulator's lead-in from 32 to 16 cycles, the planted Cd and vbnc slips caught on tt rows (notch_error_tt, sndr_peak_tt), the new benches short | CI's own log (user + sys) and docs/benches.md's CPU table | second order shown; fourth order open |
+| 40 | CI time reaches about 286 CPU-minutes | Second order: the ring-down from 80 to 56 cycles once the fit was shown to hold, the modulator's lead-in from 32 to 16 cycles, the planted Cd and vbnc slips caught on tt rows (notch_error_tt, sndr_peak_tt), the new benches short | CI's own log (user + sys) and docs/benches.md's CPU table | second order shown; fourth order open |
