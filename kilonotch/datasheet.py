@@ -26,6 +26,7 @@ SOURCE = {
     "dac_refs": "schematic",
     "powerup": "schematic blocks, extracted core",
     "startup": "schematic",
+    "steer": "schematic",
     "switches": "schematic",
     "clkgen": "schematic",
     "comparator": "schematic",
