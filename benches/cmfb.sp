@@ -25,7 +25,7 @@ Rcm cmc vbcm 1e9
 .control
 set num_threads=1
 save v(outp) v(outn) v(cmc) v(p1)
-tran 0.1n 1800n 0 0.05n
+tran 0.1n 1800n 0 0.1n
 let cm = (v(outp) + v(outn))/2
 linearize cm
 * samples 22 ns into each cycle, 1.5 ns before p1 falls (about 23.5 ns after clk rises)

@@ -30,7 +30,7 @@ Cdp dacp 0 130f
 Cdn dacn 0 130f
 .control
 save v(vdd) v(p1d) v(p2d) v(dacp) v(dacn) v(clk)
-tran 20p 510n
+tran 20p 510n 0 0.05n
 let vh = v(vdd)[0]/2
 let dd = v(dacp) - v(dacn)
 let errors = 0

@@ -36,7 +36,7 @@ Cwn dacn 0 30f
 .include sources.inc
 .control
 save v(vdd) v(p1) v(p1d) v(dacp) v(dacn) v(vrefp) v(vrefn) vrefp#branch
-tran 20p 460n
+tran 20p 460n 0 0.05n
 let vh = v(vdd)[0]/2
 let step = 0.5
 let band = 0.001*step

@@ -6,12 +6,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def run_seconds(folder):
-    """Seconds from a run's command file to the last file the run wrote."""
-    start = folder / "run.log.cmd"
-    if not start.exists():
-        raise ValueError(f"{folder} has no run.log.cmd")
-    times = [p.stat().st_mtime for p in folder.iterdir() if p.is_file() and not p.is_symlink()]
-    return max(times) - start.stat().st_mtime
+    """Seconds from the first file a run wrote in its folder to the last."""
+    times = [p.stat().st_mtime for p in Path(folder).iterdir() if p.is_file() and not p.is_symlink()]
+    if len(times) < 2:
+        raise ValueError(f"{folder} holds fewer than two files")
+    return max(times) - min(times)
 
 
 def bench_table(spec):

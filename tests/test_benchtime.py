@@ -24,7 +24,7 @@ def test_seconds_and_counts(tmp_path):
     assert table["short"] == (1, pytest.approx(7.0))
 
 
-def test_missing_command_file_fails(tmp_path):
+def test_run_with_one_file_fails(tmp_path):
     (tmp_path / "b" / "tt").mkdir(parents=True)
     (tmp_path / "b" / "tt" / "run.log").write_text("x")
     with pytest.raises(ValueError):

@@ -137,7 +137,9 @@ What the benches give the IP, and what a user must give it (benches/sources.inc)
 from 1 kOhm or less a side (an IF amplifier's output); each reference pin (vrefp 1.15 V,
 vrefn 0.65 V, vcm 0.90 V, vcmi 0.60 V) from 100 Ohm or less with 10 pF to vss at the pin;
 clk 20 MHz at 50 % duty from a buffer (edges about 0.1 to 0.25 ns at the pin); 20 uA into
-ibias (18 to 22 uA accepted). The input must stay above about -30 dBFS: below about -35 dBFS the one-bit loop
+ibias (18 to 22 uA accepted). At power-up, vdd rises in 1 us or less with ibias following
+it, clk runs, and rst_n stays low until at least 1 us after vdd is within 1.71 to 1.89 V
+(kn_startup holds the OTAs' sink bias while reset lasts; row powerup_time). The input must stay above about -30 dBFS: below about -35 dBFS the one-bit loop
 locks at a fixed point and the tone is lost (the model, docs/model.md; signoff/pending:
 low_level_lock).
 

@@ -9,7 +9,7 @@ kn_clkgen from a 20 MHz 50 % clk into the gates it drives in kn_core, kn_dac, bo
 
 ### cmfb.sp
 
-kn_ota + kn_cmfb (switched, as transistors), kn_bias, kn_clkgen from a 20 MHz clk. Only the common mode moves: the OTA's inputs sit at vcmi and each output carries 0.5 pF (an estimate of an integrator's output load, Ci2 and wiring; the differential loop is the ota and settle benches'). Start-up: the operating point at t = 0 leaves the sense capacitors with whatever charge it finds (an arbitrary start, as at power-up); startup_cycles counts the cycles until the output common mode at the end of p1 (22 ns into the cycle) stays within 5 mV of its final value. Step: kn_cmfb's vcm input steps from 0.85 to 0.90 V at the start of cycle 16; cmfb_settle_cycles counts the cycles from the step until the output common mode at the end of p1 (22 ns into the cycle) stays within 0.5 mV (1 % of the step) of out_cm_final, its value at the end of p1 in the last cycle (36 cycles in all). Time step 0.1 ns: at 0.25 ns the sampled common mode jumped by 1.5..2 mV from cycle to cycle (numerical charge error), which read as slow settling. the phases' other loads (kn_core, kn_dac, the other kn_cmfb): the architecture's estimates.
+kn_ota + kn_cmfb (switched, as transistors), kn_bias, kn_clkgen from a 20 MHz clk. Only the common mode moves: the OTA's inputs sit at vcmi and each output carries 0.5 pF (an estimate of an integrator's output load, Ci2 and wiring; the differential loop is the ota and settle benches'). Start-up: the operating point at t = 0 leaves the sense capacitors with whatever charge it finds (an arbitrary start, as at power-up); startup_cycles counts the cycles until the output common mode at the end of p1 (22 ns into the cycle) stays within 5 mV of its final value. Step: kn_cmfb's vcm input steps from 0.85 to 0.90 V at the start of cycle 16; cmfb_settle_cycles counts the cycles from the step until the output common mode at the end of p1 (22 ns into the cycle) stays within 0.5 mV (1 % of the step) of out_cm_final, its value at the end of p1 in the last cycle (36 cycles in all). Time step 0.1 ns: at 0.25 ns the sampled common mode jumped by 1.5..2 mV from cycle to cycle (numerical charge error), which read as slow settling. The ceiling is 0.1 ns (0.05 ns before): every corner's startup_cycles and cmfb_settle_cycles read the same, for 29 against 68 s a run (signoff sim of the cmfb bench, 18:47 UTC, against CI on commit 302da9d). the phases' other loads (kn_core, kn_dac, the other kn_cmfb): the architecture's estimates.
 
 ### cmloop.sp
 
@@ -29,11 +29,11 @@ Checks the control timing of kn_ctrl as the analog decks will see it (the archit
 
 ### dac.sp
 
-kn_dac driven by kn_clkgen (its phases carry their switch loads, as in the clkgen bench), with Cb0's bottom plates as loads (100 fF a side + 30 fF wiring; the top plate sits at a summing node, modelled as ground). Ideal bench references vrefp 1.15 V, vrefn 0.65 V, vcm 0.90 V. clk rises at 5 ns + 50 ns k (p1 of cycle k), falls at 30 ns + 50 ns k (p2 of cycle k). Control (q, loop_en, kick) from ideal sources, 0.1 ns edges: changes 0.3 ns after clk falls (start of p2, while p1d is still closed: finding 4's race) cycle 1 idle; 2 convert q = 1; 3 convert q = 0; 4 kick; 5 idle; kick rises 3.5 ns after clk rises in cycle 6 (inside p1): cycle 6 stays idle, cycle 7 kicks; kick falls 3.5 ns after clk rises in cycle 7 (inside p1): cycle 7 still kicks, cycle 8 idle; loop_en = 1, q = 1 from 0.3 ns after clk falls in cycle 8: cycle 8 idle, cycle 9 convert q = 1. 10 cycles (510 ns). kn_clkgen times its gap and lags from the 20 uA bias reference: kn_bias's diode carries it.
+kn_dac driven by kn_clkgen (its phases carry their switch loads, as in the clkgen bench), with Cb0's bottom plates as loads (100 fF a side + 30 fF wiring; the top plate sits at a summing node, modelled as ground). Ideal bench references vrefp 1.15 V, vrefn 0.65 V, vcm 0.90 V. clk rises at 5 ns + 50 ns k (p1 of cycle k), falls at 30 ns + 50 ns k (p2 of cycle k). Control (q, loop_en, kick) from ideal sources, 0.1 ns edges: changes 0.3 ns after clk falls (start of p2, while p1d is still closed: finding 4's race) cycle 1 idle; 2 convert q = 1; 3 convert q = 0; 4 kick; 5 idle; kick rises 3.5 ns after clk rises in cycle 6 (inside p1): cycle 6 stays idle, cycle 7 kicks; kick falls 3.5 ns after clk rises in cycle 7 (inside p1): cycle 7 still kicks, cycle 8 idle; loop_en = 1, q = 1 from 0.3 ns after clk falls in cycle 8: cycle 8 idle, cycle 9 convert q = 1. 10 cycles (510 ns). kn_clkgen times its gap and lags from the 20 uA bias reference: kn_bias's diode carries it. Step ceiling 0.05 ns (20 ps before): dac_settle_ns moved by 0.009 to 0.016 ns (0.4529 .. 0.7776 ns against 0.438 .. 0.769 ns) for 21 against 57 s a run (signoff sim of the dac and dac_refs benches at every corner, 2026-12-22 18:47 UTC, against CI on a clean clone of commit 302da9d, 17:31 to 18:00 UTC); at 0.1 ns it moved by 0.047 ns.
 
 ### dac_refs.sp
 
-kn_dac as in dac.sp, through the datasheet's references (sources.inc's kn_refs: 100 Ohm and 10 pF at each pin) into Cb0 as drawn: two 72 fF MIM units a side (cap_mim_m3_1 5.85 x 5.85), top plates on an ideal virtual ground at vcmi = 0.6 V, and 30 fF of plate wiring (estimate). Convert mode from cycle 1 (loop_en = 1), q = 1 0 1 1 0 0 1 0 in cycles 1 to 8, changing 0.3 ns after clk falls; every p1d takes a plate from vcm to each reference. Cycles 2 to 8 are read (460 ns). dac_ref_err_pct: the worse plate's distance from its ideal level (1.15 or 0.65 V) as p1 falls, when the top plate's switch opens, as a share of vrefp - vrefn = 0.5 V (design review, finding 29); p1d's own fall reaches the plates from about 0.15 ns before its mid-rail crossing, so the read is not taken against p1d. dac_ref_settle_ns: the longest time from p1d's rise to the last time a plate leaves 0.1 % of the step about its level before p1 falls (the last crossing, as settle.sp's; the first entry read the same, 2.9806 ns at tt). Row dac_ref_settling, at most 5 ns: p1 lasts 25 ns less the non-overlap, at least 23 ns by nonoverlap_max; A1 takes the plate's charge after the plate stops moving and settles it on about 0.6 of A2's time constant (feedback factor about 1.6 times A2's, docs/model.md, section Slewing onset), about 12 ns of A2's 20 ns settling row; a plate settled by 5 ns leaves A1 18 ns, 6 ns of margin. It reads 2.98 ns at tt, 3.21 at ss_hot, 3.09 at ss_cold and 2.86 at ff_hot (signoff sim of dac_refs at each corner, 2026-12-22 16:17 to 16:20 UTC). vrefp_dip_mv: vrefp's largest dip within p1d.
+kn_dac as in dac.sp, through the datasheet's references (sources.inc's kn_refs: 100 Ohm and 10 pF at each pin) into Cb0 as drawn: two 72 fF MIM units a side (cap_mim_m3_1 5.85 x 5.85), top plates on an ideal virtual ground at vcmi = 0.6 V, and 30 fF of plate wiring (estimate). Convert mode from cycle 1 (loop_en = 1), q = 1 0 1 1 0 0 1 0 in cycles 1 to 8, changing 0.3 ns after clk falls; every p1d takes a plate from vcm to each reference. Cycles 2 to 8 are read (460 ns). dac_ref_err_pct: the worse plate's distance from its ideal level (1.15 or 0.65 V) as p1 falls, when the top plate's switch opens, as a share of vrefp - vrefn = 0.5 V (design review, finding 29); p1d's own fall reaches the plates from about 0.15 ns before its mid-rail crossing, so the read is not taken against p1d. dac_ref_settle_ns: the longest time from p1d's rise to the last time a plate leaves 0.1 % of the step about its level before p1 falls (the last crossing, as settle.sp's; the first entry read the same, 2.9806 ns at tt). Row dac_ref_settling, at most 5 ns: p1 lasts 25 ns less the non-overlap, at least 23 ns by nonoverlap_max; A1 takes the plate's charge after the plate stops moving and settles it on about 0.6 of A2's time constant (feedback factor about 1.6 times A2's, docs/model.md, section Slewing onset), about 12 ns of A2's 20 ns settling row; a plate settled by 5 ns leaves A1 18 ns, 6 ns of margin. It reads 2.98 ns at tt, 3.21 at ss_hot, 3.09 at ss_cold and 2.86 at ff_hot (signoff sim of dac_refs at each corner, 2026-12-22 16:17 to 16:20 UTC). vrefp_dip_mv: vrefp's largest dip within p1d. Step ceiling 0.05 ns (20 ps before): dac_ref_settle_ns moved by 0.025 ns at most and dac_ref_err_pct by 2e-5 % (the same runs as dac.sp's).
 
 ### modulator.sp
 
