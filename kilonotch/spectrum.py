@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+from pathlib import Path
 import sys
 
 import subprocess
@@ -146,6 +147,8 @@ def corners_main(out):
         figs[c], streams[c] = _load(f)
     worst = min(CORNERS, key=lambda c: figs[c]["sndr"]["sndr_peak_db"])
     os.makedirs(out, exist_ok=True)
+    for old in Path(out).glob("spectrum_*.png"):
+        old.unlink()
     paths = []
     for c in dict.fromkeys(("tt", worst)):
         path = os.path.join(out, f"spectrum_{c}.png")
