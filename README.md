@@ -43,66 +43,76 @@ units, 120 in all, each its own instance, in a common-centroid array with a ring
 ## Results
 
 Run: `.ci/run` on a clean clone of main with the shared folder beside it (CI=true, an
-empty HOME), 2026-12-22 04:03 to 04:27 UTC, 1454 s on 8 cores, on commit 95f78af (an
-earlier run on commit 182cc8f, 03:24 to 03:53 UTC, gave every figure equal).
-kn_core is judged from its layout: `make layout` draws it, the sign-off extracts it (C
-only) and every bench of the modulator simulates that extraction; the other blocks are
-schematics (the sign-off's table calls such rows "met on the schematic" for that reason).
-Verdicts: kilonotch_core SIGNOFF PASS (DRC, LVS, extraction, ratio rows, both planted
-faults caught); kilonotch SIGNOFF PASS (every row of the specification and of the project,
-the three planted faults caught). docs/datasheet.md has every row with its min, typical and
-max, and the main curves.
+empty HOME), commit 7528a05, 2026-12-22 18:40 to 19:00 UTC, exit 0 in 1162 s on 8 cores, 7408 CPU-s (123.5 CPU-minutes, user + sys by /usr/bin/time); pytest 94 passed, 1 expected failure. kn_core is judged from its layout: `make layout` draws it, the
+sign-off extracts it (C only) and every bench of the modulator that holds kn_core simulates
+that extraction; the other blocks are schematics (the sign-off's table calls every row of a
+models configuration "met on the schematic"; docs/datasheet.md names what each row's bench
+simulates). Verdicts: kilonotch_core SIGNOFF PASS (DRC, LVS, extraction, ratio rows, both
+planted faults caught); kilonotch SIGNOFF OPEN: every row met but one of the project's own,
+startup_level_mismatch, which stands in signoff/pending with three attempts; the three
+planted faults caught. No row of the specification is open. docs/datasheet.md has every row
+with its min, typical and max, and the main curves.
 
 | row (the specification's) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| notch error, ring-down, extracted core, % of fs/4 | -1 .. 1 | -0.195 | -0.154 | -0.179 | -0.181 |
-| notch error, 10 mismatch samples at tt, mean -+ 3 sigma | -1 .. 1 | -0.248 .. -0.147 | | | |
-| pole radius, ring-down, extracted core | 0.990 .. 1.005 | 0.9987 | 0.9990 | 0.9982 | 0.9980 |
-| -6 dBFS tone at 5.05 MHz, 256 cycles, error against \|STF\| = 1, dB (extracted core) | -1 .. 1 | -0.049 | 0.012 | -0.029 | -0.047 |
-| power, bias current included, mW (extracted core) | <= 4.5 (tt) | 3.62 | | | |
-| OTA DC gain, worst of 4 loadings and +-0.5 V output, dB | >= 60 | 65.9 | 67.6 | 62.3 | 64.0 |
-| OTA phase margin, worst of 4 loadings, deg | >= 60 | 74.7 | 75.6 | 80.4 | 71.7 |
-| A2 settling to 0.1 % of a 0.5 V step, ns | <= 20 (ss_cold) | | 13.3 | | |
-| peak SNDR in 200 kHz, model, dB (level of the peak, dBFS) | >= 44 (stretch 48) | 53.1 (-1) | 54.0 (-0.5) | 53.3 (-0.5) | 53.1 (-0.5) |
-| model notch less transistor notch, % of fs/4 | -0.2 .. 0.2 | 0.074 | 0.059 | 0.050 | 0.050 |
-| IM3, two -12 dBFS tones, model, dBFS (stretch) | <= -60 | -69.8 | -66.3 | -73.1 | -69.7 |
+| notch error, ring-down, extracted core, % of fs/4 | -1 .. 1 | -0.222 | -0.181 | -0.216 | -0.218 |
+| notch error, 10 mismatch samples at tt, mean -+ 3 sigma | -1 .. 1 | -0.265 .. -0.170 | | | |
+| pole radius, ring-down, extracted core | 0.990 .. 1.005 | 0.9977 | 0.9980 | 0.9973 | 0.9970 |
+| -6 dBFS tone at 5.05 MHz, 256 cycles, error against \|STF\| = 1, dB (extracted core) | -1 .. 1 | -0.044 | -0.022 | -0.050 | -0.088 |
+| power, bias current included, mW (extracted core; 22 uA of ibias: 4.84 mW, below) | <= 4.5 (tt) | 4.43 | | | |
+| OTA DC gain, worst of 4 loadings and +-0.5 V output, dB (20 uA) | >= 60 | 63.5 | 64.2 | 61.1 | 62.1 |
+| OTA phase margin, worst of 4 loadings, deg | >= 60 | 70.9 | 75.7 | 77.0 | 67.9 |
+| A2 settling to 0.1 % of the loop's largest step (0.8 V), ns | <= 20 (ss_cold) | | 15.8 | | |
+| peak SNDR in 200 kHz, model, dB (at -0.5 dBFS) | >= 44 (stretch 48) | 52.5 | 52.7 | 53.1 | 52.9 |
+| model notch less transistor notch, % of fs/4 | -0.2 .. 0.2 | 0.065 | 0.047 | 0.046 | 0.044 |
+| IM3, two -12 dBFS tones, model, dBFS (stretch) | <= -60 | -70.6 | -71.9 | -73.0 | -73.5 |
 | kn_ctrl: logic_tb failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | kn_ctrl: routing violations, worst slack (slow and fast, 5 % derate), ns | 0, >= 0 | 0, 0.168 (hold, fast) | | | |
 
+| row (the project's own, from the design review's repairs) | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| OTA gain at ibias 18 and 22 uA, worst, dB | >= 60 | 63.4 | 64.2 | 60.5 | 61.8 |
+| fully steered pair, smaller cascode current, 10 samples, mean - 3 sigma over 18 to 22 uA, uA | > 0 | | 9.9 | | 9.4 |
+| A2 settling at 18 and 22 uA, worst, ns | <= 20 | | 16.6 | 19.4 | |
+| power-up: sinks within 1 % and output common modes within 10 mV, us from vdd's start | <= 2 | 1.65 | 1.70 | | |
+| kn_startup's supply current out of reset, uA | <= 0.1 | 0.0001 | 0.0000 | 0.0004 | 0.029 |
+| common-mode loop: phase margin, worst case, deg | >= 60 | 81.6 | 73.6 | 74.9 | 85.0 |
+| common-mode loop: largest phase at 100 kHz, deg | within -+90 | -8.5 | -6.7 | -8.8 | -9.3 |
+| DAC plate settling with the datasheet's references, ns | <= 5 | 2.98 | 3.10 | 3.21 | 2.89 |
+
 The model (model/kn_model.sv in Verilator) takes its parameters at each corner from the
 block simulations the model bench runs there: the extracted core's charge ratios, the OTAs'
-gain against output swing and summing-node capacitance, A2's settling, the comparator's
-offset, and noise from .noise of the OTAs with each branch's kT/C (an estimate). Its notch
-(-0.120 .. -0.094 %) sits 0.05 to 0.07 % of fs/4 above the transistors' ring-down at the
-same corner; its SNDR at -6 dBFS is 44.8 to 45.5 dB. The thermal noise estimate, total in
-200 kHz, is -62.54 (tt), -65.01 (ss_cold), -62.60 (ss_hot) and -60.90 dBFS (ff_hot): at 85
-C over the architecture's -64 dBFS budget by up to 3.1 dB (docs/noise.md; signoff/pending:
-noise_estimate, three attempts recorded; the SNDR rows hold with it).
+gain against output swing and summing-node capacitance, A2's settling and each OTA's
+slewing onset from its own pair's currents, the comparator's offset, and noise from .noise
+of the OTAs with each branch's kT/C (an estimate). Its notch sits 0.044 to 0.065 % of fs/4 above
+the transistors' ring-down at the same corner; its SNDR at -6 dBFS is 44.4 to 45.2 dB. The
+thermal noise estimate, total in 200 kHz, is -60.69, -63.30, -60.86 and -59.00 dBFS (tt, ss_cold, ss_hot,
+ff_hot): over the architecture's -64 dBFS budget at every corner but ss_cold
+(docs/noise.md; signoff/pending: noise_estimate; the SNDR rows hold with it).
 
 The drawn core alone (kilonotch_core, same run): effective Cd/Ci2, Cx/Ci2 and Cr/Ci1 by
 charge over clocked cycles within 0.043 % of 2, 2 and 1 at every corner (limit 0.16 %);
-raw couplings top2 to out2 0.09 fF and sum2 to out2 1.23 fF a side (every unit alike), top2
-to the other side's Cd plate 0; 113.4 x 178.7 um (0.020 mm^2), 120 units of 72 fF, 48
-dummies, 30 transmission gates. Its picture is docs/kn_core_layout.png.
+113.4 x 178.7 um (0.020 mm^2), 120 units of 72 fF, 48 dummies, 30 transmission gates. Its
+picture is docs/kn_core_layout.png.
 
-The project's own rows (unlocked), worst over the corners of the same run: largest states
-at -6 dBFS |v1| 0.322 V and |v2| 0.363 V (<= 0.38 and 0.50); kick charge 0.998 of Cb0 x vref
-(0.97 .. 1.03); summing nodes' common mode at reset release 0.586 .. 0.595 V; OTA tail V_SD
->= 0.329 V; CMFB settles in 5 cycles; switch Ron <= 897 Ohm at ss_cold; non-overlap 0.937 ..
-1.815 ns (0.8 .. 2) and phase lag 0.357 .. 0.420 ns (0.3 .. 0.8) at -40 and 85 C, and over
-10 mismatch samples the largest 1.893 ns (mean + 3 sigma, ss -40 C) and the smallest 0.870 ns
-(mean - 3 sigma, ff -40 C); edges <= 0.097 ns; comparator decision <= 0.95 ns, offset sigma
-4.6 mV (10 samples); DAC plates settle in <= 0.78 ns with no wrong level; kn_ctrl in
-ngspice: reset 8 cycles, one kick, edges 0.99 ns after clk falls. Overload: the whole circuit
-at tt, 26 cycles at +3 dBFS then -6 dBFS, is back within its states' rows 7 cycles after the
-input returns, and the last 96 cycles' tone is 0.054 dB from the ideal transfer; the model
-recovers in 11 to 17 cycles at every corner and converts as before after a ring-down and
-two resets (44.2 to 45.1 dB at -6 dBFS). Planted faults caught: the Cd slip (one unit too
-many a side, in the unit map) by both configurations through the drawn core, the unit
-wired to the wrong net by LVS, kn_bias's vbnc diode drawn 20 um long by sndr_peak (the
-model's peak SNDR 30.2 to 43.9 dB over the corners, its OTA gain from the block bench 19 to
-52 dB), and a two-cycle kick by logic_tb. The crossings of the specification's ranges
-are in docs/corners.md (with the first OTA), the error budget in docs/budget.md.
+The other project rows, worst over the corners of the same run: largest states at -6 dBFS
+|v1| 0.317 V and |v2| 0.371 V (<= 0.38 and 0.50); kick charge 0.997 .. 0.998 of Cb0 x vref
+(0.97 .. 1.03); summing nodes' common mode at reset release 0.577 .. 0.589 V; OTA tail V_SD
+>= 0.366 V; CMFB settles in 5 cycles; the smallest cascode current through A2's largest step
+141 uA (>= 25); switch Ron <= 897 Ohm at ss_cold; non-overlap 0.884 .. 1.892 ns (0.8 .. 2)
+and phase lag 0.321 .. 0.411 ns (0.3 .. 0.8) at -40 and 85 C and both ibias ends, over 10
+mismatch samples the largest 1.975 ns (mean + 3 sigma, ss -40 C, 18 uA) and the
+smallest 0.826 ns (mean - 3 sigma, ff -40 C, 22 uA); edges <= 0.097 ns; comparator
+decision <= 0.95 ns, offset sigma 4.6 mV (10 samples); DAC plates settle in <= 0.77
+ns with no wrong level; kn_ctrl in ngspice: reset 8 cycles, one kick, edges 0.99 ns after
+clk falls. Overload: the whole circuit at tt, 26 cycles at +3 dBFS then -6 dBFS, is back
+within its states' rows 11 cycles after the input returns, and the last 96 cycles' tone is
+-0.050 dB from the ideal transfer; the model recovers in 13 to 17 cycles at every corner and
+converts as before after a ring-down and two resets (44.2 to 45.8 dB at -6 dBFS). Planted faults
+caught: the Cd slip (one unit too many a side, in the unit map) by kilonotch_core's ratio row
+and by notch_error_tt through the drawn core, the unit wired to the wrong net by LVS,
+kn_bias's vbnc diode drawn 20 um long by sndr_peak_tt (the model's peak SNDR 31.7 dB at tt in
+signoff sim of the fault's copy, 2026-12-22 17:15 UTC), and a two-cycle kick by logic_tb.
 
 ## Two commands
 
@@ -197,15 +207,16 @@ low_level_lock).
   fingers a switch (240 transistors in the core, 23:02 UTC) 3.35 s a cycle of ring-down;
   with the drawn core as it is (84 transistors, 23:41 to 23:53 UTC, real sources) 156 CPU-s
   (1.95 s a cycle) and 556 CPU-s (1.93 s a cycle).
-- The whole CI run (above) took 1454 s on 8 cores: kilonotch_core about 1 minute, the
-  modulator's spec group 971 s (18 ring-downs, 4 modulator runs, 4 model benches, the
-  overload run, every block bench, the mismatch samples, kn_ctrl's benches and flow), then
-  the three planted faults one after another, 393 s (the vbnc slip reruns the model bench at
-  every corner, the Cd slip the ring-down). The model bench costs about 300 CPU-s a corner,
-  most of it its transistor ring-down (run beside its block decks), and the model itself
-  about 2 CPU-s for all its records (65536 cycles each). The overload run, the longest of the
-  project's own benches, starts first among them (in the run on 182cc8f it started
-  last: 1730 s in all).
+- The whole CI run (above) took 1162 s on 8 cores and 123.5 CPU-minutes: kilonotch_core
+  about 1 minute, the modulator's spec group 939 s (14 ring-downs of 56 cycles, 4 modulator
+  runs of 16 + 256 cycles, 4 model benches, the overload run, every block bench, the
+  mismatch samples, kn_ctrl's benches and flow), then the three planted faults one after
+  another, 151 s (each reruns a tt row: the Cd slip one ring-down, the vbnc slip one model
+  bench). docs/benches.md has each bench's seconds. The first clean-clone run of this change
+  (commit 302da9d, 17:31 to 18:00 UTC, with the dac, dac_refs and cmfb benches at their finer step
+  ceilings) took 1709 s and 186 CPU-minutes on the same 8 cores: a single ring-down took 167
+  s there against 127 s here, so the machine's load from outside moves the CPU time by a
+  third; on a 2-core machine the run is about 62 to 95 minutes.
 - The long decks take a 2 ns step ceiling (KLU): at tt the ring-down's notch moved by
   0.0001 % of fs/4 from 0.5 ns and its mismatch bounds by 0.0003 %, for 9 % less CPU
   (docs/benches.md).

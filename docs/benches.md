@@ -91,3 +91,56 @@ A1 and A2 alone with kn_bias, each in unity differential feedback through behavi
 ### benches/overload.sp
 
 modulator.sp's set-up; input +3 dBFS to cycle nsw, then -6 dBFS to cycle nend. 26 cycles of overload after reset, 96 cycles demodulated at the end; overload_post.py reads the recovery. It also prints the output common modes' excursions from 0.9 V as modulator_post.py does (cm1_dev_mv, cm2_dev_mv, cm1_dev_peak_mv, cm2_dev_peak_mv), over the whole run after reset; printed only, no row.
+
+## CPU a bench
+
+Each bench's runs in the sign-off of the modulator (`signoff run signoff/kilonotch.toml`) and
+the seconds each took, from the first to the last file of its run folder
+(`python3 -m kilonotch.benchtime build/signoff/kilonotch/spec`), in CI on a clean clone of
+commit 7528a05, 2026-12-22 18:40 to 19:00 UTC, on 8 cores. Each run is one ngspice thread
+(the model bench runs two), so its wall seconds are about its CPU seconds; runs that share
+the machine with seven others take longer than alone (a ring-down of 56 cycles: 127 s here,
+147 CPU-s alone at 18:08 UTC, 167 s in the first clean-clone run of the change). The whole
+run: 1162 s, 7408 CPU-s by /usr/bin/time (user + sys), of which the three planted faults 151 s
+and kilonotch_core about 60 s.
+
+| bench | runs | wall s | wall s a run |
+|---|---|---|---|
+| modulator | 4 | 2676 | 669 |
+| ringdown | 14 | 1782 | 127 |
+| model | 4 | 657 | 164 |
+| clkgen | 64 | 587 | 9 |
+| overload | 1 | 380 | 380 |
+| settle | 8 | 165 | 21 |
+| comparator | 14 | 122 | 9 |
+| cmfb | 4 | 117 | 29 |
+| powerup | 2 | 97 | 49 |
+| dac | 4 | 83 | 21 |
+| dac_refs | 4 | 82 | 20 |
+| logic_flow | 1 | 69 | 69 |
+| ota | 12 | 31 | 3 |
+| cmloop | 4 | 21 | 5 |
+| steer | 60 | 19 | 0 |
+| startup | 14 | 4 | 0 |
+| cosim_demo | 1 | 3 | 3 |
+| switches | 2 | 2 | 1 |
+| logic_tb | 1 | 0 | 0 |
+| logic_reset | 1 | 0 | 0 |
+| all | 219 | 6898 | |
+
+What the repairs saved, against the same benches before them (the 80-cycle ring-down, the
+288-cycle modulator, the faults at every corner, the finer step ceilings):
+
+| change | before | after | saved a CI run |
+|---|---|---|---|
+| ring-down 80 to 56 cycles (14 runs, and the model bench's 4) | 2.7 s a cycle, 217 s a run | 150 s a run | about 1200 CPU-s |
+| modulator lead-in 32 to 16 cycles (4 runs) | 288 cycles, 690 CPU-s at tt | 272 cycles, 660 CPU-s at tt | about 120 CPU-s |
+| cd_extra_unit on notch_error_tt, vbnc_diode_long on sndr_peak_tt | a ring-down and a model bench at each of 4 corners | each at tt | about 1300 CPU-s |
+| dac, dac_refs, cmfb step ceilings | 57, 55, 68 s a run | 21, 20, 29 s a run | about 440 s |
+| new benches: steer, startup, powerup, ota and settle at the ibias ends | | 19, 4, 97, about 60 s | about 180 s added |
+
+The figures before are from signoff sim at tt (ring-down and modulator alone, 3 runs beside
+each other, 2026-12-22 18:08 to 18:20 UTC) and from the first clean-clone run (commit
+302da9d, 17:31 to 18:00 UTC); the faults' saving is three corners of each rerun at the
+ring-down's and the model bench's cost.
+

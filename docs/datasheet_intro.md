@@ -53,6 +53,7 @@ rst_int, loop_en and kick run from kn_ctrl to the analog side inside the IP.
 | supply | 1.71 to 1.89 V | every corner of the sign-off |
 | temperature | -40 to 85 C | every corner of the sign-off |
 | ibias | 20 uA -+10 % (18 to 22 uA), into the pin | the clock window and A2's settling at both ends, at the corners where each is tightest (rows below) |
+| power | 4.43 mW at tt with 20 uA (the specification's row, 4.5 mW, at typical); 4.84 mW at tt with 22 uA, the maximum over the ibias tolerance, since the OTAs' current follows ibias | the modulator bench at tt: R1 for 20 uA; signoff sim with ibias 22u on commit 7528a05, 2026-12-22 19:04 to 19:15 UTC, for 22 uA |
 | vrefp, vrefn, vcm, vcmi | 1.15, 0.65, 0.90, 0.60 V, each from 100 Ohm or less with 10 pF to vss at the pin | every transistor bench of the whole circuit uses these sources; the DAC's plates under them (row below). Other levels were not run |
 | input | from 1 kOhm or less a side, common mode at vcm (0.90 V) | the whole-circuit benches; another common mode was not run |
 | clk | 20 MHz, 50 % duty, edges 0.1 to 0.25 ns at the pin, from a buffer | the whole-circuit benches; another duty was not run |

@@ -48,9 +48,9 @@ area) the outputs sit at 0.95 V from 300 ns and the summing nodes read 0.588 and
 (ringdown at tt, 07:27 to 07:30 UTC). A shorter pair would be faster but loses its ro.
 
 What it costs. Power: ota bench supply 2.10 mA at tt with both OTAs and kn_bias, against 1.70
-mA before; the modulator drew 4.352 mW at tt (signoff sim of the modulator bench, 07:04 to
-07:16 UTC, with the top sources at L 0.75, which carry the same currents: the ota bench's
-supply reads 2.10 mA with either). Noise: the branch devices now carry 3 times the current,
+mA before; the modulator then drew 4.352 mW at tt (signoff sim of the modulator bench, 07:04
+to 07:16 UTC). The OTA as it stands, after the gain and ratio repairs below and with
+kn_startup, draws 4.427 mW in the modulator at tt (CI on a clean clone, commit 7528a05). Noise: the branch devices now carry 3 times the current,
 and the OTAs' part of the noise estimate rose by about 3 dB, the total by 1.5 to 1.9 dB
 (docs/noise.md's method on model/ota_noise.sp, schematic core, unit 72 fF: -60.49, -62.98,
 -60.52, -58.89 dBFS at tt, ss_cold, ss_hot, ff_hot against -62.24, -64.48, -62.06, -60.80
@@ -268,7 +268,7 @@ the startup bench, 16:23 UTC). Only XBS touches vbn, and it opens between two no
 same level, so only its own channel charge reaches vbn. The switches are lvt: at ss -40 C a
 regular nfet with its source at 0.8 V hardly conducts from a 1.71 V gate. XBS is 16 um wide:
 its resistance with vbn's 55 pF set the last part of the settling (4 um: 1.95 us at ss_cold).
-Power: 0.16 mW in reset only; the modulator bench at tt reads 4.336 mW with kn_startup (row 4.5 mW; signoff sim, nominal, 2026-12-22 16:44 to 16:57 UTC). A later version with four OTAs doubles vbn's load: nf = 19 in
+Power: 0.16 mW in reset only, none out of reset: the modulator bench at tt read 4.336 mW with kn_startup and the first kn_bias (signoff sim, nominal, 2026-12-22 16:44 to 16:57 UTC) and 4.427 mW with four-finger references (CI on a clean clone, commit 7528a05). A later version with four OTAs doubles vbn's load: nf = 19 in
 the copy keeps the same time.
 
 After kn_startup: powerup_us 1.747 us at tt, 1.797 at ss_cold, 1.747 at ss_hot, 1.697 at
