@@ -1,4 +1,3 @@
-"""Each bench's runs and their wall seconds, from the sign-off's run folders."""
 import sys
 from pathlib import Path
 
