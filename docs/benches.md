@@ -102,7 +102,8 @@ commit 7528a05, 2026-12-22 18:40 to 19:00 UTC, on 8 cores. Each run is one ngspi
 the machine with seven others take longer than alone (a ring-down of 56 cycles: 127 s here,
 147 CPU-s alone at 18:08 UTC, 167 s in the first clean-clone run of the change). The whole
 run: 1162 s, 7408 CPU-s by /usr/bin/time (user + sys), of which the three planted faults 151 s
-and kilonotch_core about 60 s.
+and kilonotch_core about 60 s. The run of the documents' commit, 54aa0f5 (19:18 to 19:37 UTC),
+took 1105 s and 7209 CPU-s (120.2 CPU-minutes) with every figure equal.
 
 | bench | runs | wall s | wall s a run |
 |---|---|---|---|
